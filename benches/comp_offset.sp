@@ -1,0 +1,80 @@
+comparator input-referred offset
+
+.param threshold=0
+.csparam threshold_value={threshold}
+.csparam supply={vdd}
+
+.include ../cells/strongarm.spice
+.include ../cells/ladder.spice
+
+vsupply vdd 0 {vdd}
+
+* references and ladder
+vrefp refp_source 0 0.9
+rrefp refp_source refp 10
+vrefn refn_source 0 0.3
+rrefn refn_source refn 10
+xladder refp refn vcmi tap5 tap6 tap7 tap8 tap9 tap10 tap11 0 ladder
+
+* threshold taps, 11 and 5 for the outer threshold, 8 and 8 for the middle one
+rthp_outer tap11 thp {threshold > 0.1 ? 1 : 1e9}
+rthn_outer tap5 thn {threshold > 0.1 ? 1 : 1e9}
+rthp_middle tap8 thp {threshold > 0.1 ? 1e9 : 1}
+rthn_middle tap8 thn {threshold > 0.1 ? 1e9 : 1}
+xwthp thp 0 cparasitic c=20f
+xwthn thn 0 cparasitic c=20f
+
+* inputs from an ota-like output, the search moves them about 0.6 v
+vinp inp_source 0 {0.6 + threshold/2}
+rinp inp_source inp 300
+xcinp inp 0 cparasitic c=500f
+vinn inn_source 0 {0.6 - threshold/2}
+rinn inn_source inn 300
+xcinn inn 0 cparasitic c=500f
+
+* strobe
+vclk clk_source 0 pulse(0 {vdd} 0.5n 100p 100p 3n 10n)
+rclk clk_source clk 50
+xwclk clk 0 cparasitic c=15f
+
+xdut inp inn thp thn clk q qb vdd 0 strongarm
+
+* four gate loads and wire on each output
+xq1 yq1 q vdd 0 sg13g2_inv_1
+xq2 yq2 q vdd 0 sg13g2_inv_1
+xq3 yq3 q vdd 0 sg13g2_inv_1
+xq4 yq4 q vdd 0 sg13g2_inv_1
+xwq q 0 cparasitic c=20f
+xqb1 yqb1 qb vdd 0 sg13g2_inv_1
+xqb2 yqb2 qb vdd 0 sg13g2_inv_1
+xqb3 yqb3 qb vdd 0 sg13g2_inv_1
+xqb4 yqb4 qb vdd 0 sg13g2_inv_1
+xwqb qb 0 cparasitic c=20f
+
+* binary search for the trip point, one strobe a step from the reset state
+.control
+save q
+let low = -0.05
+let high = 0.05
+let step = 0
+while step < 12
+  let middle = (low + high) / 2
+  let vp = 0.6 + (threshold_value + middle) / 2
+  let vn = 0.6 - (threshold_value + middle) / 2
+  alter vinp dc = $&vp
+  alter vinn dc = $&vn
+  tran 10p 3.5n
+  let qend = v(q)[length(time) - 1]
+  if qend > supply / 2
+    let high = middle
+  else
+    let low = middle
+  end
+  destroy all
+  let step = step + 1
+end
+let offset_mv = 1000 * (low + high) / 2
+print offset_mv
+.endc
+
+.end

@@ -1,0 +1,225 @@
+"""Whole modulator in transistors at one DC input, combiner co-simulated, for signoff's conversion bench."""
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tacit_mash import measure  # noqa: E402
+
+PERIOD = 25e-9          # mode A, fs = 40 MHz
+SETTLING = 16
+CYCLES = SETTLING + measure.WINDOW
+RELEASE = 1.25 * PERIOD  # rst_n rises in p1 of the second cycle
+MARGIN = 0.02           # volts of u beyond a threshold before a decision counts as wrong
+SUMMING_ONE = 0.355     # vcmi + 0.3 x (9 - 8) / 17
+SUMMING_TWO = 0.25      # vcmi - 0.3 x (16 - 9) / 25
+
+DECK = """\
+* tacit-mash conversion at vin_dc = {vin}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/cells/int2.spice"
+.include "{root}/cells/tacit_mash.spice"
+
+xdut vinp vinn refp refn vcm ibias clk mode_b rst_n t1 t2 t3 t4 t5 t6 t7 s1 s2 s3 dclk vdd 0 tacit_mash
+
+* bench sources through their impedances
+vdd vdd 0 {vdd}
+vrefp refp_s 0 0.9
+rrefp refp_s refp 10
+vrefn refn_s 0 0.3
+rrefn refn_s refn 10
+vvcm vcm_s 0 0.6
+rvcm vcm_s vcm 100
+vinp vinp_s 0 {vinp}
+rinp vinp_s vinp 50
+vinn vinn_s 0 {vinn}
+rinn vinn_s vinn 50
+iibias 0 ibias 10u
+vclk clk_s 0 pulse(0 {vdd} 0 100p 100p {high} {period})
+rclk clk_s clk 50
+vmode mode_s 0 0
+rmode mode_s mode_b 50
+vrst rst_s 0 pwl(0 0 {release} 0 {release_end} {vdd})
+rrst rst_s rst_n 50
+
+* combiner in Verilator, one input and one output vector
+abin [rst_n dclk s3 s2 s1 t7 t6 t5 t4 t3 t2 t1] [d_rst d_clk d_s3 d_s2 d_s1 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] tobits
+.model tobits adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
+acomb [d_rst d_clk d_s3 d_s2 d_s1 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] [d_y4 d_y3 d_y2 d_y1 d_y0] combiner
+.model combiner d_cosim simulation="./combiner.so"
+about [d_y4 d_y3 d_y2 d_y1 d_y0] [y4 y3 y2 y1 y0] tolevels
+.model tolevels dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise=50p t_fall=50p)
+
+* the switched-capacitor cmfb leaves cmc with no dc path, so the operating point holds these nodes at preset
+* levels: bias lines from a separate operating point of the bias block, integrators at their common modes
+.ic {presets}
+.option reltol=3e-3
+.save {saved}
+.tran 50p {stop} 0 {step}
+.control
+set filetype=binary
+* the bridges and the combiner are event-driven, so they need no tighter truncation error than the transistors
+set xtrtol=7
+run
+write conversion.raw
+.endc
+.end
+"""
+
+BIAS_DECK = """\
+* bias lines for the presets
+.include "{header}"
+.include "{netlist}"
+xbias ibias 0 vbp vbpc vbnc vbn vdd 0 bias
+vdd vdd 0 {vdd}
+iibias 0 ibias 10u
+.control
+op
+print v(vbp) v(vbpc) v(vbnc) v(vbn)
+.endc
+.end
+"""
+
+LOGIC = ["t1", "t2", "t3", "t4", "t5", "t6", "t7", "s1", "s2", "s3", "y4", "y3", "y2", "y1", "y0",
+         *[f"xdut.sa{i}" for i in range(9)], *[f"xdut.sb{i}" for i in range(9)], "xdut.strobe", "rst_n"]
+ANALOG = ["xdut.u1p", "xdut.u1n", "xdut.u2p", "xdut.u2n"]
+# power out of a voltage source is -v i(v); out of iibias it is v(ibias) x 10 uA
+SUPPLIES = [("vdd", "vdd"), ("vrefp", "refp_s"), ("vrefn", "refn_s"), ("vvcm", "vcm_s"), ("vinp", "vinp_s"),
+            ("vinn", "vinn_s"), ("vclk", "clk_s"), ("vmode", "mode_s"), ("vrst", "rst_s")]
+
+
+def fail(message):
+    print(f"conversion failed: {message}")
+    sys.exit(1)
+
+
+def build_combiner(folder):
+    work = folder / "cosim"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir()
+    shutil.copy(ROOT / "rtl" / "combiner.sv", work / "combiner.v")  # vlnggen names its library after a .v file
+    done = subprocess.run(["ngspice", "vlnggen", "--", "-sv", "combiner.v"], cwd=work, capture_output=True, text=True)
+    (folder / "vlnggen.log").write_text(done.stdout + done.stderr)
+    if done.returncode or not (work / "combiner.so").exists():
+        fail("Verilator did not build the combiner; see vlnggen.log")
+    shutil.copy(work / "combiner.so", folder / "combiner.so")
+
+
+def bias_lines(folder, vdd):
+    """Bias voltages of the bias block alone at this corner, whose operating point is well defined."""
+    (folder / "bias.sp").write_text(BIAS_DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vdd=vdd))
+    done = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "bias.log").write_text(done.stdout + done.stderr)
+    levels = dict(re.findall(r"(?m)^v\((\w+)\) = (\S+)", done.stdout))
+    if done.returncode or set(levels) != {"vbp", "vbpc", "vbnc", "vbn"}:
+        fail("the bias block's operating point gave no bias lines; see bias.log")
+    return {name: float(value) for name, value in levels.items()}
+
+
+def write_deck(folder, vin, vdd, bias):
+    presets = {f"xdut.{name}": value for name, value in bias.items()}
+    presets |= {node: 0.6 for node in ("xdut.u1p", "xdut.u1n", "xdut.u2p", "xdut.u2n")}
+    presets |= {f"xdut.xint1.{node}": SUMMING_ONE for node in ("xp", "xn", "tp", "tn")}
+    presets |= {f"xdut.xint2.{node}": SUMMING_TWO for node in ("xp", "xn", "tp", "tn")}
+    presets |= {f"xdut.xint{stage}.cmc": bias["vbn"] for stage in (1, 2)}
+    presets |= {node: level for node, level in (("refp", 0.9), ("refn", 0.3), ("vcm", 0.6), ("vdd", vdd))}
+    saved = " ".join([*(f"v({name})" for name in LOGIC + ANALOG), "v(ibias)",
+                      *(f"v({node}) i({source})" for source, node in SUPPLIES)])
+    text = DECK.format(vin=vin, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                       vdd=vdd, half=vdd / 2, vinp=0.6 + vin / 2, vinn=0.6 - vin / 2, period=PERIOD, high=PERIOD / 2 - 100e-12,
+                       release=RELEASE, release_end=RELEASE + 100e-12, saved=saved, stop=CYCLES * PERIOD + PERIOD / 2,
+                       step=0.5e-9, presets=" ".join(f"v({node})={level:.4f}" for node, level in presets.items()))
+    (folder / "conversion.sp").write_text(text)
+
+
+def simulate(folder):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(folder / "conversion.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    text = (folder / "conversion.log").read_text(errors="replace")
+    trouble = [line for line in text.split("\n")
+               if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower() or "aborted" in line]
+    if done.returncode or trouble:
+        fail(f"ngspice exit {done.returncode}: {trouble[:2]}; see conversion.log")
+    if "Transient op finished" in text:
+        print("note: the operating point converged only by ngspice's transient fallback")
+    return seconds
+
+
+def figures(waves, vin, vdd):
+    time = waves["time"]
+    strobes = measure.crossings(time, waves["xdut.strobe"], vdd / 2)
+    strobes = strobes[strobes < time[-1] - PERIOD]
+    if strobes.size < measure.WINDOW + 2:
+        fail(f"{strobes.size} strobes, fewer than the {measure.WINDOW + 2} needed")
+    window = strobes[-measure.WINDOW:]
+    held = window - 50e-12
+    decided = window + 0.75 * PERIOD
+
+    u1 = measure.sample(time, waves["xdut.u1p"] - waves["xdut.u1n"], held)
+    u2 = measure.sample(time, waves["xdut.u2p"] - waves["xdut.u2n"], held)
+    level = lambda name, at: measure.bits(measure.sample(time, waves[name], at), vdd)
+    t = lambda at: [level(f"t{i}", at) for i in range(1, 8)]
+    s = lambda at: [level(f"s{j}", at) for j in range(1, 4)]
+    tw, sw = np.array(t(decided)).T, np.array(s(decided)).T
+    _, _, _, y, yls = measure.words(tw, sw)
+
+    # combiner output after dclk, weighted as two's complement
+    bits = [level(f"y{b}", window + 0.95 * PERIOD) for b in range(5)]
+    word = -16 * bits[4] + 8 * bits[3] + 4 * bits[2] + 2 * bits[1] + bits[0]
+    average = measure.sinc2_average(word)
+    expected = measure.combined(y, yls)
+
+    # selections from the last strobe before reset release on, so the pointer starts at 0
+    first = np.flatnonzero(strobes < RELEASE)[-1]
+    every = strobes[first:]
+    mid = every + 0.75 * PERIOD
+    _, _, _, y_all, _ = measure.words(np.array(t(mid)).T, np.array(s(mid)).T)
+    sa = np.array([level(f"xdut.sa{i}", mid) for i in range(9)]).T
+    sb = np.array([level(f"xdut.sb{i}", mid) for i in range(9)]).T
+
+    start, stop = window[0], window[-1] + PERIOD
+    sources = [(waves[node], -waves[f"i({source})"]) for source, node in SUPPLIES]
+    sources.append((waves["ibias"], np.full(time.size, 10e-6)))
+    return {
+        "error_pct": measure.error_pct(average, vin),
+        "average_word": average,
+        "power_mw": measure.average_power(time, sources, start, stop) * 1e3,
+        "loop_residual": measure.loop_residual(u1, u2, y, vin),
+        "decision_errors": measure.decision_errors(u1, u2, tw, sw, MARGIN),
+        "select_errors": measure.select_errors((y_all + 9) // 2, sa, sb),
+        "word_mismatches": int(np.sum(word[2:] != expected)),
+        "u1_peak_v": float(np.abs(u1).max()),
+        "u2_peak_v": float(np.abs(u2).max()),
+    }
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vin, vdd = float(os.environ["SIGNOFF_VIN_DC"]), float(os.environ["SIGNOFF_VDD"])
+    build_combiner(folder)
+    write_deck(folder, vin, vdd, bias_lines(folder, vdd))
+    seconds = simulate(folder)
+    try:
+        waves = {re.sub(r"^v\((.*)\)$", r"\1", name): wave for name, wave in measure.read_raw(folder / "conversion.raw").items()}
+        values = figures(waves, vin, vdd)
+    except (measure.MeasureError, KeyError) as error:
+        fail(f"{type(error).__name__}: {error}")
+    values["cpu_s_per_cycle"] = seconds / CYCLES
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,55 @@
+* dac_driver
+
+.subckt dac_driver_inv a y vdd vss wn=0.5u wp=1u
+xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1 ad={wn*0.34u} as={wn*0.34u} pd={2*(wn+0.34u)} ps={2*(wn+0.34u)}
+xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 m=1 ad={wp*0.34u} as={wp*0.34u} pd={2*(wp+0.34u)} ps={2*(wp+0.34u)}
+.ends dac_driver_inv
+
+* series nmos at 1 um to match the single 0.8 um pmos, for even edges into one
+* switch pair and its 10 fF of wire
+.subckt dac_driver_nand2 a b y vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xpb y b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xna y a mid vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.ends dac_driver_nand2
+
+* one unit: the positive-side pair goes to refp when selected, the negative-side
+* pair when not, and both rest at refn while p2 is low
+.subckt dac_driver_unit select p2 gp gn vdd vss
+xinv select deselect vdd vss dac_driver_inv
+xgp select p2 gp vdd vss dac_driver_nand2
+xgn deselect p2 gn vdd vss dac_driver_nand2
+xw0 deselect vss cparasitic c=1f
+.ends dac_driver_unit
+
+.subckt dac_driver sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 p2 ga0p
++ ga1p ga2p ga3p ga4p ga5p ga6p ga7p ga8p ga0n ga1n ga2n ga3n ga4n ga5n ga6n ga7n ga8n gb0p gb1p
++ gb2p gb3p gb4p gb5p gb6p gb7p gb8p gb0n gb1n gb2n gb3n gb4n gb5n gb6n gb7n gb8n vdd vss
+* local p2 buffer, so the clock generator sees one small input instead of 36 gates
+xbuf0 p2 p2b vdd vss dac_driver_inv wn=0.5u wp=1u
+xbuf1 p2b p2local vdd vss dac_driver_inv wn=3u wp=6u
+
+xa0 sa0 p2local ga0p ga0n vdd vss dac_driver_unit
+xa1 sa1 p2local ga1p ga1n vdd vss dac_driver_unit
+xa2 sa2 p2local ga2p ga2n vdd vss dac_driver_unit
+xa3 sa3 p2local ga3p ga3n vdd vss dac_driver_unit
+xa4 sa4 p2local ga4p ga4n vdd vss dac_driver_unit
+xa5 sa5 p2local ga5p ga5n vdd vss dac_driver_unit
+xa6 sa6 p2local ga6p ga6n vdd vss dac_driver_unit
+xa7 sa7 p2local ga7p ga7n vdd vss dac_driver_unit
+xa8 sa8 p2local ga8p ga8n vdd vss dac_driver_unit
+xb0 sb0 p2local gb0p gb0n vdd vss dac_driver_unit
+xb1 sb1 p2local gb1p gb1n vdd vss dac_driver_unit
+xb2 sb2 p2local gb2p gb2n vdd vss dac_driver_unit
+xb3 sb3 p2local gb3p gb3n vdd vss dac_driver_unit
+xb4 sb4 p2local gb4p gb4n vdd vss dac_driver_unit
+xb5 sb5 p2local gb5p gb5n vdd vss dac_driver_unit
+xb6 sb6 p2local gb6p gb6n vdd vss dac_driver_unit
+xb7 sb7 p2local gb7p gb7n vdd vss dac_driver_unit
+xb8 sb8 p2local gb8p gb8n vdd vss dac_driver_unit
+
+* wire loads; p2local runs along all 18 units
+xw0 p2b vss cparasitic c=2f
+xw1 p2local vss cparasitic c=30f
+.ends dac_driver

@@ -1,0 +1,260 @@
+import numpy as np
+import pytest
+
+from tacit_mash import measure
+from tacit_mash.measure import MeasureError
+
+
+def write_raw(path, names, table, flags="real"):
+    table = np.asarray(table, "<f8")
+    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
+
+
+# raw file
+
+def test_raw_round_trip(tmp_path):
+    table = np.array([[0.0, 1.0, -2.0], [1e-9, 1.5, -2.5]])
+    write_raw(tmp_path / "a.raw", ["time", "v(a)", "i(vdd)"], table)
+    waves = measure.read_raw(tmp_path / "a.raw")
+    assert list(waves) == ["time", "v(a)", "i(vdd)"]
+    assert waves["i(vdd)"].tolist() == [-2.0, -2.5]
+
+
+def test_raw_cut_short_fails(tmp_path):
+    write_raw(tmp_path / "a.raw", ["time", "v(a)"], [[0.0, 1.0], [1.0, 2.0]])
+    data = (tmp_path / "a.raw").read_bytes()
+    (tmp_path / "a.raw").write_bytes(data[:-8])
+    with pytest.raises(MeasureError):
+        measure.read_raw(tmp_path / "a.raw")
+
+
+def test_raw_without_binary_fails(tmp_path):
+    (tmp_path / "a.raw").write_text("Title: x\nNo. Variables: 1\n")
+    with pytest.raises(MeasureError):
+        measure.read_raw(tmp_path / "a.raw")
+
+
+def test_raw_complex_fails(tmp_path):
+    write_raw(tmp_path / "a.raw", ["frequency", "v(a)"], [[1.0, 1.0]], flags="complex")
+    with pytest.raises(MeasureError):
+        measure.read_raw(tmp_path / "a.raw")
+
+
+def test_raw_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_raw(tmp_path / "none.raw")
+
+
+# waveforms
+
+def test_crossings_rising_and_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = np.array([0.0, 1.0, 1.0, 0.0, 1.0])
+    assert measure.crossings(time, wave, 0.25).tolist() == pytest.approx([0.25, 3.25])
+    assert measure.crossings(time, wave, 0.25, rising=False).tolist() == pytest.approx([2.75])
+
+
+def test_sample_outside_run_fails():
+    with pytest.raises(MeasureError):
+        measure.sample([0.0, 1.0], [0.0, 1.0], [1.5])
+
+
+def test_bits_reject_middle_levels():
+    assert measure.bits([0.0, 1.2, 0.1], 1.2).tolist() == [0, 1, 0]
+    with pytest.raises(MeasureError):
+        measure.bits([0.6], 1.2)
+
+
+# words
+
+def test_words_of_a_thermometer():
+    t = np.array([[1, 1, 1, 1, 1, 0, 0]])      # five ones: V1 = 3
+    s = np.array([[1, 0, 0]])                   # one one: V2 = -1
+    v1, v1m, v2, y, yls = measure.words(t, s)
+    assert (v1[0], v1m[0], v2[0], y[0], yls[0]) == (3, 2, -1, 3, 1)
+
+
+def test_words_need_ten_columns():
+    with pytest.raises(MeasureError):
+        measure.words(np.zeros((2, 6)), np.zeros((2, 3)))
+
+
+def test_combined_second_difference():
+    y = np.array([0, 0, 5, 5])
+    yls = np.array([1, -1, 1, 1])
+    # 5 + (1 + 2 + 1) and 5 + (1 - 2 - 1)
+    assert measure.combined(y, yls).tolist() == [9, 3]
+
+
+# averages
+
+def test_sinc2_weights_are_a_unit_triangle():
+    taps = measure.sinc2_weights(256)
+    assert taps.size == 255
+    assert taps.sum() == pytest.approx(1.0)
+    assert taps[127] == pytest.approx(128 / 16384)
+    assert taps[0] == pytest.approx(1 / 16384) and taps[-1] == taps[0]
+
+
+def test_sinc2_average_of_a_constant_and_a_ramp():
+    assert measure.sinc2_average(np.full(300, 2.5)) == pytest.approx(2.5)
+    # a symmetric window centres a ramp on its middle tap
+    ramp = np.arange(255.0)
+    assert measure.sinc2_average(ramp) == pytest.approx(127.0)
+
+
+def test_sinc2_average_takes_the_last_values():
+    values = np.concatenate([np.full(100, 50.0), np.full(255, -1.0)])
+    assert measure.sinc2_average(values) == pytest.approx(-1.0)
+
+
+def test_sinc2_average_rejects_short_records():
+    with pytest.raises(MeasureError):
+        measure.sinc2_average(np.ones(200))
+
+
+def test_error_pct():
+    # an average word of 2 is 0.15 V, against 0.05 V: 0.1 / 1.2
+    assert measure.error_pct(2.0, 0.05) == pytest.approx(100 * 0.1 / 1.2)
+    assert measure.error_pct(-2.0, -0.05) == pytest.approx(100 * 0.1 / 1.2)
+    assert measure.error_pct(-2.0, 0.15) == pytest.approx(100 * 0.3 / 1.2)
+
+
+def test_average_power_constant_and_window():
+    time = np.linspace(0, 10e-9, 101)
+    volts = np.full(time.size, 1.2)
+    amperes = np.where(time < 5e-9, 1e-3, 3e-3)
+    assert measure.average_power(time, [(volts, amperes)], 6e-9, 10e-9) == pytest.approx(3.6e-3)
+    both = measure.average_power(time, [(volts, amperes), (np.full(time.size, 0.9), np.full(time.size, 1e-4))], 6e-9, 10e-9)
+    assert both == pytest.approx(3.6e-3 + 0.09e-3)
+
+
+def test_average_power_of_a_sine_product():
+    time = np.linspace(0, 1e-6, 20001)
+    wave = np.sin(2 * np.pi * 10e6 * time)
+    assert measure.average_power(time, [(wave, 2 * wave)], 0, 1e-6) == pytest.approx(1.0, rel=1e-4)
+
+
+def test_average_power_outside_run_fails():
+    with pytest.raises(MeasureError):
+        measure.average_power([0.0, 1.0], [([1, 1], [1, 1])], 0.5, 2.0)
+    with pytest.raises(MeasureError):
+        measure.average_power([0.0, 1.0], [], 0.0, 1.0)
+
+
+# loop checks
+
+def ideal_loop(x, cycles, slip=False, dead_two=False):
+    """Difference equations of the loop with ideal comparators; returns u1, u2, t, s and y per strobe."""
+    u1, u2 = 0.0, 0.0
+    rows = []
+    for _ in range(cycles):
+        t = np.array([int(u1 > th) for th in measure.STAGE_ONE_THRESHOLDS])
+        s = np.array([int(u2 > th) for th in measure.STAGE_TWO_THRESHOLDS])
+        y = measure.words(t[None], s[None])[3][0]
+        rows.append((u1, u2, t, s, y))
+        if not dead_two:
+            u2 = u2 + measure.A2 * (measure.LSB * y - u1 / measure.A1)
+        u1 = u1 + measure.A1 * (x - measure.LSB * y)
+    u1s, u2s, ts, ss, ys = zip(*rows)
+    ys = np.array(ys)
+    if slip:
+        ys = np.concatenate([[ys[0]], ys[:-1]])
+    return np.array(u1s), np.array(u2s), np.array(ts), np.array(ss), ys
+
+
+@pytest.mark.parametrize("x", [-0.28, 0.05, 0.23])
+def test_ideal_loop_has_no_residual_and_tracks_the_input(x):
+    u1, u2, t, s, y = ideal_loop(x, 300)
+    assert measure.loop_residual(u1, u2, y, x) == pytest.approx(0.0, abs=1e-9)
+    yls = measure.words(t, s)[4]
+    average = measure.sinc2_average(measure.combined(y, yls))
+    assert measure.error_pct(average, x) < 0.05
+
+
+def test_residual_sees_a_one_cycle_slip():
+    u1, u2, t, s, y = ideal_loop(0.05, 60, slip=True)
+    assert measure.loop_residual(u1, u2, y, 0.05) >= 2
+
+
+def test_residual_sees_a_dead_stage_two():
+    u1, u2, t, s, y = ideal_loop(0.05, 60, dead_two=True)
+    assert measure.loop_residual(u1, u2, y, 0.05) >= 2
+
+
+def test_residual_sees_a_sign_error():
+    u1, u2, t, s, y = ideal_loop(0.05, 60)
+    assert measure.loop_residual(u1, u2, -y, 0.05) >= 2
+
+
+def test_residual_scale_and_worst_in_either_order():
+    # with y = 0 and x = 0.1 V, stage one steps 0.05 V and stage two steps by -u1; a wrong step of 0.0375 V is one unit
+    y = np.zeros(4)
+    steady = np.cumsum([0, 0.05, 0.05, 0.05])
+    early = steady + np.array([0, 0.0375, 0.0375, 0.0375])
+    late = steady + np.array([0, 0, 0, 0.075])
+    for u1, size in ((steady, 0.0), (early, 1.0), (late, 2.0)):
+        u2 = np.concatenate([[0], np.cumsum(-u1[:-1])])
+        assert measure.loop_residual(u1, u2, y, 0.1) == pytest.approx(size, abs=1e-12)
+    u2 = np.concatenate([[0], np.cumsum(-steady[:-1])])
+    assert measure.loop_residual(steady, u2 + np.array([0, 0, 0, 0.0375 * 3]), y, 0.1) == pytest.approx(3.0)
+
+
+def test_residual_rejects_unequal_lengths():
+    with pytest.raises(MeasureError):
+        measure.loop_residual(np.zeros(5), np.zeros(4), np.zeros(5), 0.0)
+
+
+def test_decision_errors_clean_and_planted():
+    u1, u2, t, s, y = ideal_loop(0.23, 100)
+    assert measure.decision_errors(u1, u2, t, s, 0.02) == 0
+    stuck = t.copy()
+    stuck[:, 6] = 0
+    planted = int(np.sum(u1 > 0.225 + 0.02))
+    assert planted > 0
+    assert measure.decision_errors(u1, u2, stuck, s, 0.02) == planted
+
+
+def test_decision_errors_see_a_wrong_tap_in_either_direction():
+    u1 = np.array([0.09, -0.09])
+    # comparator 5 (75 mV) reads 0 at 90 mV, and comparator 3 (-75 mV) reads 1 at -90 mV
+    t = np.array([[1, 1, 1, 1, 0, 0, 0], [1, 1, 1, 0, 0, 0, 0]])
+    s = np.zeros((2, 3), int)
+    u2 = np.array([-0.2, -0.2])
+    assert measure.decision_errors(u1, u2, t, s, 0.01) == 2
+    t[0, 4], t[1, 2] = 1, 0
+    assert measure.decision_errors(u1, u2, t, s, 0.01) == 0
+
+
+def test_decision_errors_margin_forgives_near_calls():
+    u1 = np.array([0.08])
+    t = np.array([[1, 1, 1, 1, 0, 0, 0]])
+    assert measure.decision_errors(u1, np.array([-0.2]), t, np.zeros((1, 3), int), 0.01) == 0
+
+
+def test_select_errors_follow_the_pointer():
+    k = np.array([3, 4, 9, 0, 5])
+    pointer, first, second = 0, [], []
+    for count in k:
+        first.append(measure.units_for(count, pointer))
+        second.append(measure.units_for(count, 0))
+        pointer = (pointer + count) % 9
+    first, second = np.array(first), np.array(second)
+    assert measure.select_errors(k, first, second) == 0
+    stuck = np.array([measure.units_for(count, 0) for count in k])
+    assert measure.select_errors(k, stuck, second) == 2
+    swapped = second.copy()
+    swapped[1] = second[1][::-1]
+    assert measure.select_errors(k, first, swapped) == 1
+
+
+def test_units_for_wraps():
+    assert measure.units_for(3, 7).tolist() == [1, 0, 0, 0, 0, 0, 0, 1, 1]
+
+
+def test_select_errors_reject_bad_counts():
+    with pytest.raises(MeasureError):
+        measure.select_errors(np.array([10]), np.zeros((1, 9)), np.zeros((1, 9)))
