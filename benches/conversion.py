@@ -63,7 +63,10 @@ about [d_y4 d_y3 d_y2 d_y1 d_y0] [y4 y3 y2 y1 y0] tolevels
 * the switched-capacitor cmfb leaves cmc with no dc path, so the operating point holds these nodes at preset
 * levels: bias lines from a separate operating point of the bias block, integrators at their common modes
 .ic {presets}
-.option reltol=3e-3
+* gmin stepping never converges here and costs minutes, so source stepping is tried at once
+.option gminsteps=0
+* 3e-3 would halve the time points but stops with a step too small where a slow decision meets the dwa's edges
+.option reltol=1e-3
 .save {saved}
 .tran 50p {stop} 0 {step}
 .control
@@ -138,7 +141,7 @@ def write_deck(folder, vin, vdd, bias):
     text = DECK.format(vin=vin, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
                        vdd=vdd, half=vdd / 2, vinp=0.6 + vin / 2, vinn=0.6 - vin / 2, period=PERIOD, high=PERIOD / 2 - 100e-12,
                        release=RELEASE, release_end=RELEASE + 100e-12, saved=saved, stop=CYCLES * PERIOD + PERIOD / 2,
-                       step=0.5e-9, presets=" ".join(f"v({node})={level:.4f}" for node, level in presets.items()))
+                       step=1e-9, presets=" ".join(f"v({node})={level:.4f}" for node, level in presets.items()))
     (folder / "conversion.sp").write_text(text)
 
 

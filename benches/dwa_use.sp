@@ -216,9 +216,28 @@ echo "thermometer_errors = $&thermometer_errors"
 echo "driver_errors = $&driver_errors"
 echo "units_used = $&units_used"
 
+* Each negative-side gate is nand(gp, p2) in the drivers, so on a selected unit it dips as p2 rises
+* until gp has fallen. It must stay high enough to keep the refp pmos off: lowest level in the
+* first 3 ns of each p2.
+let phase = time - 13.1n - floor((time - 13.1n) / cycle) * cycle
+let rising = phase lt 3n
+foreach i 0 1 2 3 4 5 6 7 8
+  let steady = v(ga{$i}n) + supply * (1 - rising * (v(sa{$i}) gt half))
+  let steady_gate_min_v = vecmin(steady)
+  echo "steady_gate_min_v = $&steady_gate_min_v"
+end
+
 meas tran supply_current avg i(vsup) from=0 to=750n
 let idd_ua = -supply_current * 1e6
 echo "idd_ua = $&idd_ua"
+
+* transistors of each block, counted in the expanded netlist
+listing e > expanded.txt
+let dwa_devices = `grep -c ': n\.xdwa\.' expanded.txt`
+let dac_driver_devices = `grep -c ': n\.xdrv\.' expanded.txt`
+shell rm -f expanded.txt
+echo "dwa_devices = $&dwa_devices"
+echo "dac_driver_devices = $&dac_driver_devices"
 .endc
 
 .end

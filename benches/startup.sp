@@ -9,7 +9,10 @@ start-up: supply and references ramp together with the clock running, whole modu
 .include ../cells/int2.spice
 .include ../cells/tacit_mash.spice
 
-.param period=25n ramp=500n
+.param period=25n ramp=200n
+
+* the limit is 20 mV, so the default relative tolerance serves and halves the time points
+.option reltol=1e-3
 
 xdut vinp vinn refp refn vcm ibias clk mode_b rst_n t1 t2 t3 t4 t5 t6 t7 s1 s2 s3 dclk vdd 0 tacit_mash
 xlt1 t1 0 cparasitic c=10f
@@ -47,7 +50,7 @@ rrst rst_s rst_n 50
 .meas tran cm1 avg par('(v(xdut.u1p)+v(xdut.u1n))/2') from='ramp+2u-period' to='ramp+2u'
 .meas tran cm2 avg par('(v(xdut.u2p)+v(xdut.u2n))/2') from='ramp+2u-period' to='ramp+2u'
 .save v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n)
-.tran 100p 2.5u
+.tran 100p 2.2u 0 1n
 
 .control
 run

@@ -12,6 +12,15 @@ xpb mid b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 m=1 ad={wp*0.34u} as={wp*0.34
 xpa y a mid vdd sg13_lv_pmos w={wp} l=0.13u ng=1 m=1 ad={wp*0.34u} as={wp*0.34u} pd={2*(wp+0.34u)} ps={2*(wp+0.34u)}
 .ends clkgen_nor2
 
+.subckt clkgen_nor3 a b c y vdd vss wn=0.5u wp=3u
+xna y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1 ad={wn*0.34u} as={wn*0.34u} pd={2*(wn+0.34u)} ps={2*(wn+0.34u)}
+xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1 ad={wn*0.34u} as={wn*0.34u} pd={2*(wn+0.34u)} ps={2*(wn+0.34u)}
+xnc y c vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1 ad={wn*0.34u} as={wn*0.34u} pd={2*(wn+0.34u)} ps={2*(wn+0.34u)}
+xpc mid2 c vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 m=1 ad={wp*0.34u} as={wp*0.34u} pd={2*(wp+0.34u)} ps={2*(wp+0.34u)}
+xpb mid1 b mid2 vdd sg13_lv_pmos w={wp} l=0.13u ng=1 m=1 ad={wp*0.34u} as={wp*0.34u} pd={2*(wp+0.34u)} ps={2*(wp+0.34u)}
+xpa y a mid1 vdd sg13_lv_pmos w={wp} l=0.13u ng=1 m=1 ad={wp*0.34u} as={wp*0.34u} pd={2*(wp+0.34u)} ps={2*(wp+0.34u)}
+.ends clkgen_nor3
+
 * The late gate reads the rc node itself rather than a buffered copy, because a
 * sense inverter would add a gate delay that moves with the corners. The early
 * gate is the same nor with one input grounded, so both copies rise together.
@@ -53,13 +62,21 @@ xin0 clk ckb vdd vss clkgen_inv wn=0.5u wp=1u
 xin1 ckb ck vdd vss clkgen_inv wn=0.5u wp=1u
 
 * non-overlap latch, fed back from the late outputs themselves
-xlatch1 ckb hold2 en1 vdd vss clkgen_nor2 wn=1u wp=4u
+* p1 also waits for hold2late, so the comparators decide in the gap before stage two's sampling
+* capacitor pulls u1 towards refn
+xlatch1 ckb hold2 hold2late en1 vdd vss clkgen_nor3 wn=1u wp=6u
 xlatch2 ck hold1 en2 vdd vss clkgen_nor2 wn=1u wp=4u
 * two small stages add about 0.1 ns to the gap for the ff corner
 xfb1a p1 hold1b vdd vss clkgen_inv wn=0.5u wp=1u
 xfb1b hold1b hold1 vdd vss clkgen_inv wn=0.5u wp=1u
 xfb2a p2 hold2b vdd vss clkgen_inv wn=0.5u wp=1u
 xfb2b hold2b hold2 vdd vss clkgen_inv wn=0.5u wp=1u
+
+* about 3 ns at tt, longer than the strobe delay plus the slowest decision (2.3 ns at ss_hot)
+xhl0 hold2 hold2slow vss rppd w=0.5u l=100u
+xhl1 hold2slow vss cap_cmim w=5.8u l=5.8u
+xhl2 hold2slow hold2lateb vdd vss clkgen_inv wn=0.5u wp=1u
+xhl3 hold2lateb hold2late vdd vss clkgen_inv wn=0.5u wp=1u
 
 * phases, with the lead resistor trimmed for the heavier p2 driver
 xph1 en1 p1e p1eb p1 p1b vdd vss clkgen_phase rl=15u mlate=7
@@ -101,6 +118,9 @@ xw11 p2lateb vss cparasitic c=2f
 xw12 st vss cparasitic c=2f
 xw13 strobe_b vss cparasitic c=3f
 xw14 dc vss cparasitic c=3f
+xw15 hold2slow vss cparasitic c=2f
+xw16 hold2lateb vss cparasitic c=2f
+xw17 hold2late vss cparasitic c=2f
 
 * Operating-point guess for a clock that starts low. Without it the dc solution
 * fails at ss_cold and the latch starts from an undefined state.

@@ -1,10 +1,5 @@
 * dac_driver
 
-.subckt dac_driver_inv a y vdd vss wn=0.5u wp=1u
-xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1 ad={wn*0.34u} as={wn*0.34u} pd={2*(wn+0.34u)} ps={2*(wn+0.34u)}
-xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 m=1 ad={wp*0.34u} as={wp*0.34u} pd={2*(wp+0.34u)} ps={2*(wp+0.34u)}
-.ends dac_driver_inv
-
 * series nmos at 1 um to match the single 0.8 um pmos, for even edges into one
 * switch pair and its 10 fF of wire
 .subckt dac_driver_nand2 a b y vdd vss
@@ -14,21 +9,24 @@ xna y a mid vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps
 xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends dac_driver_nand2
 
-* one unit: the positive-side pair goes to refp when selected, the negative-side
-* pair when not, and both rest at refn while p2 is low
+* One unit: the positive-side pair goes to refp when selected, the negative-side pair when not, and
+* both rest at refn while p2 is low. gn = nand(gp, p2) equals nand(not select, p2) with no inverter.
+* As p2 rises on a selected unit, gn dips until gp has fallen (to 0.76 to 0.86 V over the corners), so
+* the refp pmos stays off.
 .subckt dac_driver_unit select p2 gp gn vdd vss
-xinv select deselect vdd vss dac_driver_inv
 xgp select p2 gp vdd vss dac_driver_nand2
-xgn deselect p2 gn vdd vss dac_driver_nand2
-xw0 deselect vss cparasitic c=1f
+xgn gp p2 gn vdd vss dac_driver_nand2
 .ends dac_driver_unit
 
 .subckt dac_driver sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 p2 ga0p
 + ga1p ga2p ga3p ga4p ga5p ga6p ga7p ga8p ga0n ga1n ga2n ga3n ga4n ga5n ga6n ga7n ga8n gb0p gb1p
 + gb2p gb3p gb4p gb5p gb6p gb7p gb8p gb0n gb1n gb2n gb3n gb4n gb5n gb6n gb7n gb8n vdd vss
 * local p2 buffer, so the clock generator sees one small input instead of 36 gates
-xbuf0 p2 p2b vdd vss dac_driver_inv wn=0.5u wp=1u
-xbuf1 p2b p2local vdd vss dac_driver_inv wn=3u wp=6u
+xbn0 p2b p2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbp0 p2b p2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 36 nand inputs and the wire along the units
+xbn1 p2local p2b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xbp1 p2local p2b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 xa0 sa0 p2local ga0p ga0n vdd vss dac_driver_unit
 xa1 sa1 p2local ga1p ga1n vdd vss dac_driver_unit

@@ -12,18 +12,18 @@ xint2 u1p u1n u2p u2n vcmi refp refn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb
 + gb0p gb1p gb2p gb3p gb4p gb5p gb6p gb7p gb8p gb0n gb1n gb2n gb3n gb4n gb5n gb6n gb7n gb8n
 + vbp vbpc vbnc vbn vdd vss int2
 
-* stage one: t_i is 1 above (i - 4) x 75 mV of u1
-xt1 u1p u1n tap5 tap11 strobe t1 tb1 vdd vss strongarm
-xt2 u1p u1n tap6 tap10 strobe t2 tb2 vdd vss strongarm
-xt3 u1p u1n tap7 tap9 strobe t3 tb3 vdd vss strongarm
-xt4 u1p u1n tap8 tap8 strobe t4 tb4 vdd vss strongarm
-xt5 u1p u1n tap9 tap7 strobe t5 tb5 vdd vss strongarm
-xt6 u1p u1n tap10 tap6 strobe t6 tb6 vdd vss strongarm
-xt7 u1p u1n tap11 tap5 strobe t7 tb7 vdd vss strongarm
+* stage one: t_i is 1 above (i - 4) x 75 mV of u1; tq and sq are the unused complements
+xt1 u1p u1n tap5 tap11 strobe t1 tq1 vdd vss strongarm
+xt2 u1p u1n tap6 tap10 strobe t2 tq2 vdd vss strongarm
+xt3 u1p u1n tap7 tap9 strobe t3 tq3 vdd vss strongarm
+xt4 u1p u1n tap8 tap8 strobe t4 tq4 vdd vss strongarm
+xt5 u1p u1n tap9 tap7 strobe t5 tq5 vdd vss strongarm
+xt6 u1p u1n tap10 tap6 strobe t6 tq6 vdd vss strongarm
+xt7 u1p u1n tap11 tap5 strobe t7 tq7 vdd vss strongarm
 * stage two: s_j is 1 above (j - 2) x 75 mV of u2
-xs1 u2p u2n tap7 tap9 strobe s1 sb1 vdd vss strongarm
-xs2 u2p u2n tap8 tap8 strobe s2 sb2 vdd vss strongarm
-xs3 u2p u2n tap9 tap7 strobe s3 sb3 vdd vss strongarm
+xs1 u2p u2n tap7 tap9 strobe s1 sq1 vdd vss strongarm
+xs2 u2p u2n tap8 tap8 strobe s2 sq2 vdd vss strongarm
+xs3 u2p u2n tap9 tap7 strobe s3 sq3 vdd vss strongarm
 
 xdwa t2 t4 t6 s1 s2 s3 p2 rst_n sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 vdd vss dwa
 xdrv sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 p2

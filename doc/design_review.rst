@@ -103,3 +103,58 @@ still open, the reason is given and the item stands in ``signoff/pending``.
      - At every strobe the conversion bench compares the ten latched decisions with the sampled U1 and
        U2 and the nominal thresholds, and counts decisions wrong by more than 20 mV.
      - Rows ``decisions`` and ``decisions_tt`` with the planted fault ``comparators_on_even_taps``.
+
+Findings of the first cut
+-------------------------
+
+Building the whole modulator in transistors showed five more faults of the plan. Each is listed with the
+run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The strobe fires at the end of p2 and lasts into p1, where stage two connects Cs2 (0.8 pF, charged to
+       refn) to U1. The common mode of U1 fell from 0.6 to 0.37 V within 1.5 ns of the strobe while the
+       NMOS StrongARM pairs were still deciding, and the run stopped with a step too small at the next such
+       event (bench ``conversion``, tt, 16-cycle trial).
+     - high
+     - p1 now waits for a delayed copy of p2 as well, so the gap from p2 to p1 is 3.2 ns at tt and 4.4 ns at
+       ss_hot, longer than the strobe delay plus the slowest decision (2.3 ns at ss_hot).
+     - Row ``clk_gap`` (bench ``clk_phases``); ``decisions`` in every conversion run.
+   * - F2
+     - R8's 2 to 4 s of CPU per clock cycle is short by an order of magnitude. The modulator has 1,440 PSP
+       transistors; each Newton iteration takes 25 ms, a cycle about 270 time points and 4 iterations each, so
+       30 s per cycle at tt (bench ``conversion``, tt, 16-cycle trial, ``cpu_s_per_cycle``). The XSPICE
+       bridges also cut ``trtol`` from 7 to 1 for the whole circuit, which doubled the time points until
+       ``xtrtol`` was set. Twelve 272-cycle runs then take about 2.3 h each.
+     - high
+     - ``xtrtol=7``, a hand-written DWA with far fewer transistors, and a maximum step of 1 ns. The CI time
+       that remains is recorded in the README; the 90-minute cap is not met (see there).
+     - ``cpu_s_per_cycle`` of every conversion run.
+   * - F3
+     - R2's 50 mV of Vds - Vdsat cannot be met by a cascoded PMOS load at 0.8 V out and 1.08 V supply: the
+       PSP models give vdsat of about 4.5 kT/q in weak inversion (92 mV at -40 C, 135 mV at 85 C), so the two
+       devices need 0.284 V of the 0.28 V left at ss_cold, and more when hot (bench ``ota_dc``).
+     - medium
+     - None yet; a narrower output swing or a gain-boosted or non-cascoded load is for the corner work.
+     - Row ``ota_headroom``, pending.
+   * - F4
+     - About 300 uA per OTA does not settle int1 to 0.5 % at ss_hot once the input pair's gate capacitance
+       (feedback factor 0.42, not 0.45), the CMFB capacitors and the switches are included: 0.64 % in a
+       settling trial.
+     - medium
+     - 379 uA per OTA at tt.
+     - Row ``settle_int1``; ``power_a``.
+   * - F5
+     - The DWA and encoder were planned at about 500 transistors; synthesis to the kit's cells gave 690 and the
+       drivers 184, 60 % of the modulator's device count and of its simulation time.
+     - medium
+     - A hand-written DWA and drivers.
+     - Row ``dwa_rule`` (bench ``dwa_use``), with the device count in the cell.

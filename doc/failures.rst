@@ -1,0 +1,138 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures name the bench and
+corner that showed them.
+
+Modulator
+---------
+
+Operating point of the whole modulator
+   ngspice found no operating point for the modulator at tt (gmin and source stepping failed, then the
+   transient operating point stopped with a step too small). The switched-capacitor CMFB leaves each
+   ``cmc`` node with no DC path, and the integrators have no DC feedback, so the outputs and summing nodes
+   are undefined at DC. Starting from ``uic`` did not serve either: the capacitors' inner nodes start at
+   0 V, so the sense capacitors carry the wrong charge and both integrators ran into the supply within five
+   cycles. Fix: the conversion bench first takes the bias lines from an operating point of the bias block
+   alone, then holds the bias lines, the integrator outputs (0.6 V), the summing nodes and both ``cmc``
+   nodes at those levels with ``.ic`` for the operating point, and releases them at the start of the run.
+
+Simulation time
+   The first conversion trials (bench ``conversion``, tt, 16 cycles) took 33 s of CPU per clock cycle,
+   against the plan's 2 to 4 s. The XSPICE bridges of the combiner make ngspice cut ``trtol`` from 7 to 1
+   for the whole circuit, which doubled the time points; the DWA and DAC drivers, 871 of the 1,440
+   transistors, took 63 % of each Newton iteration. Fix: ``set xtrtol=7`` in the conversion deck, a
+   relative tolerance of 3e-3 in that deck only, and a hand-written DWA with far fewer transistors.
+
+Stage-two comparators shorted to the DWA outputs
+   In the top level the complements of the stage-two comparators were named ``sb1`` to ``sb3``, the names of
+   the DWA's stage-two selections, so each pair of outputs fought: ``sb1`` sat at 0.21 V and the DAC of stage
+   two took wrong words (bench ``conversion``, tt, 16-cycle trial). Fix: the unused complements are ``tq`` and
+   ``sq``.
+
+Integrator bench measures
+   The first ``int1_settle`` deck measured ``v(u1p,u1n)`` in ``.meas ... find``, which ngspice 45 does not
+   accept there, so every figure failed. Fix: ``par('v(u1p)-v(u1n)')``.
+
+OTA, CMFB and bias
+------------------
+
+Wide single fingers
+   A single finger wider than 10 um ran at about 1/40 of its intended current in the PSP model, whose
+   valid range ends at 10 um. Fix: every device is split into fingers of 10 um or less.
+
+Low OTA gain
+   The first sizing gave 46 to 49 dB (bench ``ota_dc``), because the LV NMOS gm/gds is only 20 to 25 and
+   the sinks limit the folding node. Fix: sink length 2 um and a wider input pair at 0.2 um.
+
+Bench leakage
+   1 Gohm DC paths in the loop bench moved the output common mode by 40 to 60 mV through the sinks' gate
+   leakage. Fix: 100 Mohm and 1 Mohm paths, with the leakage drop added back.
+
+vbn replica
+   One 4.3 um replica finger against 10 um sink fingers put the output common mode 18 mV low. Fix: equal
+   4.5 um fingers.
+
+Cascode bias over corners
+   A fixed I x R for vbpc could not follow vdsat from ss_cold to ff_hot (-2 mV margin at ff_hot). Fix: vbpc
+   from a long PMOS diode. Halving that diode's current in mode B then dropped the current sources' Vds by
+   40 mV, so only a quarter of it is switched.
+
+Phase margin in the hold phase
+   An NMOS cascode at 0.7 um gave 61 degrees for int2 in its hold phase at ff_hot (bench ``ota_loop``). Fix:
+   0.5 um, 65 degrees.
+
+OTA current for settling
+   At 280 to 314 uA per OTA a settling trial at ss_hot left 0.64 % of the step. Fix: widths 1.2 times at
+   equal current density, 379 uA, 0.34 %.
+
+Comparator and ladder
+---------------------
+
+SR latch load moved the trip point
+   The NAND SR latch loaded the StrongARM nodes with a state-dependent capacitance, so the trip points of
+   the two last decisions split by about 20 mV and the offset sigma was 9.1 and 11.2 mV over 40 samples
+   (bench ``comp_offset``, tt). Fix: equal inverter buffers with a NOR latch behind them.
+
+Latch mismatch barely divided down
+   With a wide, short tail the pairs ran in strong inversion with a gain of 1 to 2, so the cross-coupled
+   NMOS added as much offset as each pair: 7.5 mV at the outer threshold. Fix: a current-limited tail, larger
+   latch devices and 6u/0.6u pairs: 5.7 mV.
+
+Slow SR latch
+   Driving its load directly, the SR latch took 0.72 ns of the 1.05 ns large-overdrive delay at ss_cold
+   (bench ``comp_delay``). Fix: output inverters, 0.63 ns.
+
+Systematic trip shift at the outer threshold
+   With the wide tail, kickback through the unequal input and tap impedances shifted the trip point by
+   3.7 mV, so a 2 mV overdrive did not trip. Fix: the smaller tail (0.5 to 2 mV now); the delay bench takes
+   its overdrive from the searched trip point.
+
+Bootstrapped switch oxide at turn-on
+   At ff_hot the bootstrap capacitor's top plate sagged into the gate while its bottom plate floated, and a
+   device gated by ``on`` saw 1.52 V (bench ``switch_ron``). Fix: a 6u charging PMOS that holds the top plate
+   at vdd while the gate rises, and a 0.5u transfer PMOS. The worst is now 1.355 V for about 30 ps at the
+   edges; it stays open.
+
+Clocks and logic
+----------------
+
+DWA width slip
+   In the first, synthesised DWA, ``{t2+t4+t6, 1'b0}`` took the sum at one bit, so synthesis tied three bits
+   of k to x and four thermometer outputs to 0. Fix: explicit 2-bit counts. That DWA was later replaced by a
+   hand-written one (see below).
+
+Synthesised DWA too large to simulate
+   Synthesis to the kit's cells gave 690 transistors for the DWA and 184 for the drivers, 60 % of the
+   modulator's transistors and of its simulation time. Fix: a hand-written DWA of 364 transistors (sorted
+   decision counts, a two-layer transmission-gate rotator by the base-3 digits of the pointer, four static
+   flip-flops) and drivers of 148, where each negative-side gate is NAND(positive-side gate, p2).
+
+Pointer reset at k = 0 or 9
+   The hand-written DWA reads the next pointer off the unit where the selection falls from 1 to 0. At k = 0
+   or 9 there is no such fall, so the pointer would have been cleared (found in its logic model before any
+   simulation). Fix: the pointer clock ticks only for k from 1 to 8.
+
+Select lines on a weakly held node
+   A slave latch with a weak keeper would have driven the rotator's select lines, and coupling from the
+   rotator could flip it (found on paper). Fix: a slave with clocked feedback, so both outputs are driven.
+
+Swapped pins in the clock delay helper
+   The RC delay cell's gate drove its own input, so there were no phases and 650 uA flowed (bench
+   ``clk_phases``). Fix: the pin order.
+
+Early-copy spread
+   With gates alone the delay spread between ss_cold and ff_hot is about 2.4:1, wider than the 0.2 to 0.4 ns
+   window. Fix: the late NOR reads the RC node directly, and the NOR gates are wider: 0.22 to 0.38 ns.
+
+Clock generator operating point
+   The operating point failed at ss_cold with clk low. Fix: ``.nodeset`` on p1 and p2 inside clkgen.
+
+Strobe width
+   The strobe's RC had a 19 ns time constant against an 11 ns p2, so its width followed the p2 length. Fix: a
+   one-shot node that a PMOS recharges during p2.
+
+A bench check that read zero without running
+   After ``linearize`` the threshold vector went out of scope and ``{$i}`` did not expand inside ``if``, so
+   every error count of ``dwa_use`` read 0 with no comparison made. Fix: samples indexed by time, every
+   comparison in ``let``, and any unchecked cycle counted as an error.
