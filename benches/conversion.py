@@ -55,10 +55,10 @@ rrst rst_s rst_n 50
 * combiner in Verilator, one input and one output vector
 abin [rst_n dclk s3 s2 s1 t7 t6 t5 t4 t3 t2 t1] [d_rst d_clk d_s3 d_s2 d_s1 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] tobits
 .model tobits adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
+* the output word stays an event node, recorded as VCD: the analog copies of a dac_bridge stopped the run
+* with a step too small at random instants
 acomb [d_rst d_clk d_s3 d_s2 d_s1 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] [d_y4 d_y3 d_y2 d_y1 d_y0] combiner
 .model combiner d_cosim simulation="./combiner.so"
-about [d_y4 d_y3 d_y2 d_y1 d_y0] [y4 y3 y2 y1 y0] tolevels
-.model tolevels dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise=50p t_fall=50p)
 
 * the switched-capacitor cmfb leaves cmc with no dc path, so the operating point holds these nodes at preset
 * levels: bias lines from a separate operating point of the bias block, integrators at their common modes
@@ -75,6 +75,7 @@ set filetype=binary
 set xtrtol=7
 run
 write conversion.raw
+eprvcd d_y4 d_y3 d_y2 d_y1 d_y0 d_clk > combiner.vcd
 .endc
 .end
 """
@@ -93,7 +94,7 @@ print v(vbp) v(vbpc) v(vbnc) v(vbn)
 .end
 """
 
-LOGIC = ["t1", "t2", "t3", "t4", "t5", "t6", "t7", "s1", "s2", "s3", "y4", "y3", "y2", "y1", "y0",
+LOGIC = ["t1", "t2", "t3", "t4", "t5", "t6", "t7", "s1", "s2", "s3",
          *[f"xdut.sa{i}" for i in range(9)], *[f"xdut.sb{i}" for i in range(9)], "xdut.strobe", "rst_n"]
 ANALOG = ["xdut.u1p", "xdut.u1n", "xdut.u2p", "xdut.u2n"]
 # power out of a voltage source is -v i(v); out of iibias it is v(ibias) x 10 uA
@@ -160,7 +161,7 @@ def simulate(folder):
     return seconds
 
 
-def figures(waves, vin, vdd):
+def figures(waves, events, vin, vdd):
     time = waves["time"]
     strobes = measure.crossings(time, waves["xdut.strobe"], vdd / 2)
     strobes = strobes[strobes < time[-1] - PERIOD]
@@ -179,7 +180,7 @@ def figures(waves, vin, vdd):
     _, _, _, y, yls = measure.words(tw, sw)
 
     # combiner output after dclk, weighted as two's complement
-    bits = [level(f"y{b}", window + 0.95 * PERIOD) for b in range(5)]
+    bits = [measure.event_values(events[f"d_y{b}"], window + 0.95 * PERIOD) for b in range(5)]
     word = -16 * bits[4] + 8 * bits[3] + 4 * bits[2] + 2 * bits[1] + bits[0]
     average = measure.sinc2_average(word)
     expected = measure.combined(y, yls)
@@ -216,8 +217,8 @@ def main():
     seconds = simulate(folder)
     try:
         waves = {re.sub(r"^v\((.*)\)$", r"\1", name): wave for name, wave in measure.read_raw(folder / "conversion.raw").items()}
-        values = figures(waves, vin, vdd)
-    except (measure.MeasureError, KeyError) as error:
+        values = figures(waves, measure.read_vcd(folder / "combiner.vcd"), vin, vdd)
+    except (measure.MeasureError, KeyError, OSError) as error:
         fail(f"{type(error).__name__}: {error}")
     values["cpu_s_per_cycle"] = seconds / CYCLES
     for name, value in values.items():

@@ -1,5 +1,7 @@
 """Figures of the whole-modulator run, taken from ngspice's binary raw file."""
 
+import re
+
 import numpy as np
 
 LSB = 0.075       # FS/8 at the input, volts differential
@@ -55,6 +57,57 @@ def read_raw(path):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not finite")
     return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
+# event nodes
+
+TIMESCALES = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
+
+def read_vcd(path):
+    """{name: (change times in seconds, values)} of the one-bit nodes of a VCD file; x and z read as -1."""
+    with open(path) as handle:
+        text = handle.read()
+    scale = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", text)
+    if not scale:
+        raise MeasureError(f"{path}: no timescale")
+    unit = int(scale[1]) * TIMESCALES[scale[2]]
+    names = dict((code, name) for code, name in re.findall(r"\$var\s+wire\s+1\s+(\S+)\s+(\S+)\s+\$end", text))
+    body = text.partition("$enddefinitions $end")[2]
+    if not names or not body:
+        raise MeasureError(f"{path}: no one-bit variables or no value changes")
+    changes = {name: ([], []) for name in names.values()}
+    now = 0.0
+    for word in body.split():
+        if word.startswith("#"):
+            try:
+                now = int(word[1:]) * unit
+            except ValueError:
+                raise MeasureError(f"{path}: bad time {word}") from None
+        elif word[0] in "01xXzZ" and len(word) > 1:
+            if word[1:] not in names:
+                raise MeasureError(f"{path}: value for the undeclared code {word[1:]}")
+            times, values = changes[names[word[1:]]]
+            times.append(now)
+            values.append(int(word[0]) if word[0] in "01" else -1)
+        elif word[0] in "bBrR":
+            raise MeasureError(f"{path}: vector values are not read")
+        elif not word.startswith("$"):
+            raise MeasureError(f"{path}: unreadable word {word}")
+    return {name: (np.array(times), np.array(values)) for name, (times, values) in changes.items()}
+
+
+def event_values(changes, instants):
+    """Values of an event node at each instant: the last change at or before it."""
+    times, values = changes
+    instants = np.asarray(instants, float)
+    index = np.searchsorted(times, instants, side="right") - 1
+    if times.size == 0 or np.any(index < 0):
+        raise MeasureError("an instant lies before the node's first value")
+    picked = values[index]
+    if np.any(picked < 0):
+        raise MeasureError("an event node is unknown at a sampling instant")
+    return picked
 
 
 # waveforms
