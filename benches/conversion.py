@@ -63,8 +63,9 @@ acomb [d_rst d_clk d_s3 d_s2 d_s1 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] [d_y4 d_y3
 * the switched-capacitor cmfb leaves cmc with no dc path, so the operating point holds these nodes at preset
 * levels: bias lines from a separate operating point of the bias block, integrators at their common modes
 .ic {presets}
-* gmin stepping never converges here and costs minutes, so source stepping is tried at once
-.option gminsteps=0
+* gmin stepping never converges here and costs minutes, so source stepping is tried at once; 1 Tohm from
+* every node to ground lets it converge at ss_cold, and leaks 20 nV per cycle from a summing node
+.option gminsteps=0 rshunt=1e12
 * 3e-3 would halve the time points but stops with a step too small where a slow decision meets the dwa's edges
 .option reltol=1e-3
 .save {saved}

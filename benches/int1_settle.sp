@@ -12,7 +12,8 @@ int1 settling: 0.36 V steps to and from the edge of the swing, mode A
 * the switched-capacitor cmfb leaves cmc with no dc path, so the operating point holds the integrators at
 * their common modes and cmc near the bias block's vbn; the idle cycles let the cmfb take over
 .ic v(u1p)=0.6 v(u1n)=0.6 v(xint1.xp)=0.355 v(xint1.xn)=0.355 v(xint1.tp)=0.355 v(xint1.tn)=0.355 v(xint1.cmc)=0.40
-.option gminsteps=0
+* source stepping at once, and 1 Tohm from every node to ground, which it needs at ss_cold
+.option gminsteps=0 rshunt=1e12
 * 1e-3 keeps each held u1 within about 0.1 % of a step, against a 0.5 % limit, at half the time points
 .option reltol=1e-3
 

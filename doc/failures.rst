@@ -30,6 +30,27 @@ Stage-two comparators shorted to the DWA outputs
    two took wrong words (bench ``conversion``, tt, 16-cycle trial). Fix: the unused complements are ``tq`` and
    ``sq``.
 
+Operating point at ss_cold
+   At ss_cold neither gmin nor source stepping nor ngspice's transient operating point converged for the
+   bias block together with the clock generator (benches ``int1_settle`` and ``conversion``); the bias block
+   alone reached one only by the transient fallback. Fix: the benches that hold presets also set
+   ``rshunt=1e12``, 1 Tohm from every node to ground, with which source stepping converges at tt, ss_cold and
+   ss_hot. At ff_hot the operating point of the whole modulator still fails; that corner stays open.
+
+Analog copies of the combiner output
+   With the combiner's output word turned back into voltages by a ``dac_bridge``, the whole-modulator run
+   stopped with a step too small at instants that moved with the bridge delays (bench ``conversion``, tt, at
+   828 ns; at 281 ns with 100 ps bridge delays). The same deck without the bridges, or with the output word
+   kept as event nodes, ran through. Fix: the word stays on event nodes and is written as VCD with
+   ``eprvcd``; the bench reads it from there.
+
+Comparator kickback on U1
+   When the strobe rises, the seven stage-one StrongARM latches pull the common mode of U1 from 0.6 to
+   about 0.47 V, and the latches that decide first disturb those still deciding. In a 36-cycle run one latch
+   (the -75 mV comparator) decided the wrong way with U1 38 mV beyond its threshold (bench ``conversion``,
+   tt). The error is shaped like any quantiser error, so the DC average is unaffected; it stays open in the
+   ``decisions`` row for the corner work.
+
 Integrator bench measures
    The first ``int1_settle`` deck measured ``v(u1p,u1n)`` in ``.meas ... find``, which ngspice 45 does not
    accept there, so every figure failed. Fix: ``par('v(u1p)-v(u1n)')``.
