@@ -6,15 +6,22 @@ CORNER ?= tt
 
 all: test
 
-setup:
-	python3 -m pip install -q --disable-pip-version-check numpy pytest
+VENV := build/venv
+
+# the benches run python3 with NumPy; the tests run in a venv that adds pytest
+setup: $(VENV)/bin/python
+
+$(VENV)/bin/python:
+	python3 -c "import numpy" || { echo "python3 has no NumPy; on Debian: apt-get install python3-numpy"; exit 1; }
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check pytest
 
 # main job: the whole modulator converting one DC input at the typical corner
 sim: setup
 	signoff sim $(CONFIG) conversion --corner $(CORNER) --at vin_dc=$(VIN)
 
 pytest: setup
-	python3 -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
 signoff:
 	@set -e; for config in signoff/*.toml; do \

@@ -266,7 +266,7 @@ CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
 
 def test_vcd_changes_and_sampling():
-    nodes = measure.read_vcd(CASES / "combiner_word.vcd")
+    nodes = measure.read_vcd(CASES / "combiner_word_vcd.txt")
     assert set(nodes) == {"d_y1", "d_y0"}
     # d_y1 rises at 2 ns and goes unknown at 5 ns; d_y0 falls at 5 ns
     assert measure.event_values(nodes["d_y1"], [1e-9, 3e-9, 7.5e-9]).tolist() == [0, 1, 0]
@@ -274,7 +274,7 @@ def test_vcd_changes_and_sampling():
 
 
 def test_vcd_unknown_value_fails_when_sampled():
-    nodes = measure.read_vcd(CASES / "combiner_word.vcd")
+    nodes = measure.read_vcd(CASES / "combiner_word_vcd.txt")
     with pytest.raises(MeasureError):
         measure.event_values(nodes["d_y1"], [6e-9])
 
@@ -285,14 +285,14 @@ def test_vcd_before_first_value_fails():
 
 
 def test_vcd_timescale_is_applied(tmp_path):
-    text = (CASES / "combiner_word.vcd").read_text().replace("1 fs", "10 ps")
+    text = (CASES / "combiner_word_vcd.txt").read_text().replace("1 fs", "10 ps")
     (tmp_path / "a.vcd").write_text(text)
     times, _ = measure.read_vcd(tmp_path / "a.vcd")["d_y1"]
     assert times.tolist() == pytest.approx([0.0, 2e-5, 5e-5, 7e-5])
 
 
 def test_vcd_garbled_fails(tmp_path):
-    text = (CASES / "combiner_word.vcd").read_text()
+    text = (CASES / "combiner_word_vcd.txt").read_text()
     for broken in (text.replace("$timescale 1 fs $end", ""), text.replace("#5000000", "#5e6"), text.replace("x!", "1?"),
                    text.replace("$enddefinitions $end", "")):
         (tmp_path / "b.vcd").write_text(broken)
