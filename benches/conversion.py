@@ -1,5 +1,10 @@
-"""Whole modulator in transistors at one DC input, combiner co-simulated, for signoff's conversion bench."""
+"""Whole modulator in transistors at one DC input, combiner co-simulated, for signoff's conversion bench.
 
+--window N measures N cycles after the 16 settling cycles instead of 256; the loop_check bench uses 32, enough to
+judge the loop residual, the decisions and the unit selections, and prints no DC error, which needs the full window.
+"""
+
+import argparse
 import os
 import re
 import resource
@@ -17,7 +22,6 @@ from tacit_mash import measure  # noqa: E402
 
 PERIOD = 25e-9          # mode A, fs = 40 MHz
 SETTLING = 16
-CYCLES = SETTLING + measure.WINDOW
 RELEASE = 1.25 * PERIOD  # rst_n rises in p1 of the second cycle
 MARGIN = 0.02           # volts of u beyond a threshold before a decision counts as wrong
 SUMMING_ONE = 0.355     # vcmi + 0.3 x (9 - 8) / 17
@@ -66,8 +70,9 @@ acomb [d_rst d_clk d_s3 d_s2 d_s1 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] [d_y4 d_y3
 * gmin stepping never converges here and costs minutes, so source stepping is tried at once; 1 Tohm from
 * every node to ground lets it converge at ss_cold, and leaks 20 nV per cycle from a summing node
 .option gminsteps=0 rshunt=1e12
-* 3e-3 would halve the time points but stops with a step too small where a slow decision meets the dwa's edges
-.option reltol=1e-3
+* 2e-3 or 3e-3 would cut the time points but stop with a step too small at a comparator reset; the trapezoidal
+* rule takes 30 % fewer Newton iterations than gear here and tracked it within 0.1 mV of u1 over nine cycles
+.option reltol=1e-3 method=trap
 .save {saved}
 .tran 50p {stop} 0 {step}
 .control
@@ -131,7 +136,7 @@ def bias_lines(folder, vdd):
     return {name: float(value) for name, value in levels.items()}
 
 
-def write_deck(folder, vin, vdd, bias):
+def write_deck(folder, vin, vdd, bias, cycles):
     presets = {f"xdut.{name}": value for name, value in bias.items()}
     presets |= {node: 0.6 for node in ("xdut.u1p", "xdut.u1n", "xdut.u2p", "xdut.u2n")}
     presets |= {f"xdut.xint1.{node}": SUMMING_ONE for node in ("xp", "xn", "tp", "tn")}
@@ -142,7 +147,7 @@ def write_deck(folder, vin, vdd, bias):
                       *(f"v({node}) i({source})" for source, node in SUPPLIES)])
     text = DECK.format(vin=vin, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
                        vdd=vdd, half=vdd / 2, vinp=0.6 + vin / 2, vinn=0.6 - vin / 2, period=PERIOD, high=PERIOD / 2 - 100e-12,
-                       release=RELEASE, release_end=RELEASE + 100e-12, saved=saved, stop=CYCLES * PERIOD + PERIOD / 2,
+                       release=RELEASE, release_end=RELEASE + 100e-12, saved=saved, stop=cycles * PERIOD + PERIOD / 2,
                        step=1e-9, presets=" ".join(f"v({node})={level:.4f}" for node, level in presets.items()))
     (folder / "conversion.sp").write_text(text)
 
@@ -162,13 +167,14 @@ def simulate(folder):
     return seconds
 
 
-def figures(waves, events, vin, vdd):
+def figures(waves, events, vin, vdd, count):
     time = waves["time"]
     strobes = measure.crossings(time, waves["xdut.strobe"], vdd / 2)
     strobes = strobes[strobes < time[-1] - PERIOD]
-    if strobes.size < measure.WINDOW + 2:
-        fail(f"{strobes.size} strobes, fewer than the {measure.WINDOW + 2} needed")
-    window = strobes[-measure.WINDOW:]
+    if strobes.size < count + 2:
+        fail(f"{strobes.size} strobes, fewer than the {count + 2} needed")
+    full = count == measure.WINDOW
+    window = strobes[-count:]
     held = window - 50e-12
     decided = window + 0.75 * PERIOD
 
@@ -183,7 +189,6 @@ def figures(waves, events, vin, vdd):
     # combiner output after dclk, weighted as two's complement
     bits = [measure.event_values(events[f"d_y{b}"], window + 0.95 * PERIOD) for b in range(5)]
     word = -16 * bits[4] + 8 * bits[3] + 4 * bits[2] + 2 * bits[1] + bits[0]
-    average = measure.sinc2_average(word)
     expected = measure.combined(y, yls)
 
     # selections from the last strobe before reset release on, so the pointer starts at 0
@@ -197,9 +202,11 @@ def figures(waves, events, vin, vdd):
     start, stop = window[0], window[-1] + PERIOD
     sources = [(waves[node], -waves[f"i({source})"]) for source, node in SUPPLIES]
     sources.append((waves["ibias"], np.full(time.size, 10e-6)))
-    return {
-        "error_pct": measure.error_pct(average, vin),
-        "average_word": average,
+    values = {}
+    if full:
+        average = measure.sinc2_average(word)
+        values = {"error_pct": measure.error_pct(average, vin), "average_word": average}
+    return values | {
         "power_mw": measure.average_power(time, sources, start, stop) * 1e3,
         "loop_residual": measure.loop_residual(u1, u2, y, vin),
         "decision_errors": measure.decision_errors(u1, u2, tw, sw, MARGIN),
@@ -211,17 +218,22 @@ def figures(waves, events, vin, vdd):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--window", type=int, default=measure.WINDOW, help="measured cycles after the settling ones")
+    window = parser.parse_args().window
+    if not 8 <= window <= measure.WINDOW:
+        fail(f"a window of {window} cycles is outside 8 to {measure.WINDOW}")
     folder = Path(os.environ["SIGNOFF_DIR"])
     vin, vdd = float(os.environ["SIGNOFF_VIN_DC"]), float(os.environ["SIGNOFF_VDD"])
     build_combiner(folder)
-    write_deck(folder, vin, vdd, bias_lines(folder, vdd))
+    write_deck(folder, vin, vdd, bias_lines(folder, vdd), SETTLING + window)
     seconds = simulate(folder)
     try:
         waves = {re.sub(r"^v\((.*)\)$", r"\1", name): wave for name, wave in measure.read_raw(folder / "conversion.raw").items()}
-        values = figures(waves, measure.read_vcd(folder / "combiner.vcd"), vin, vdd)
+        values = figures(waves, measure.read_vcd(folder / "combiner.vcd"), vin, vdd, window)
     except (measure.MeasureError, KeyError, OSError) as error:
         fail(f"{type(error).__name__}: {error}")
-    values["cpu_s_per_cycle"] = seconds / CYCLES
+    values["cpu_s_per_cycle"] = seconds / (SETTLING + window)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 
