@@ -2,6 +2,8 @@
 
 --window N measures N cycles after the 16 settling cycles instead of 256; the loop_check bench uses 32, enough to
 judge the loop residual, the decisions and the unit selections, and prints no DC error, which needs the full window.
+--corners tt,... runs only at the listed corners and fails at any other with the reason: a 272-cycle run takes an
+hour or more of one core, and CI has two hours on eight cores for every bench.
 """
 
 import argparse
@@ -73,6 +75,9 @@ acomb [d_rst d_clk d_s3 d_s2 d_s1 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] [d_y4 d_y3
 * 2e-3 or 3e-3 would cut the time points but stop with a step too small at a comparator reset; the trapezoidal
 * rule takes 30 % fewer Newton iterations than gear here and tracked it within 0.1 mV of u1 over nine cycles
 .option reltol=1e-3 method=trap
+* steps of up to 1 ns jumped over the clock generator's delayed edges, whose small nodes carry too little charge for
+* the truncation error to see, and the run then stopped with a step too small (tt, at 557 ns); 0.25 ns costs no more
+* Newton iterations per cycle
 .save {saved}
 .tran 50p {stop} 0 {step}
 .control
@@ -148,7 +153,7 @@ def write_deck(folder, vin, vdd, bias, cycles):
     text = DECK.format(vin=vin, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
                        vdd=vdd, half=vdd / 2, vinp=0.6 + vin / 2, vinn=0.6 - vin / 2, period=PERIOD, high=PERIOD / 2 - 100e-12,
                        release=RELEASE, release_end=RELEASE + 100e-12, saved=saved, stop=cycles * PERIOD + PERIOD / 2,
-                       step=1e-9, presets=" ".join(f"v({node})={level:.4f}" for node, level in presets.items()))
+                       step=0.25e-9, presets=" ".join(f"v({node})={level:.4f}" for node, level in presets.items()))
     (folder / "conversion.sp").write_text(text)
 
 
@@ -220,9 +225,15 @@ def figures(waves, events, vin, vdd, count):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--window", type=int, default=measure.WINDOW, help="measured cycles after the settling ones")
-    window = parser.parse_args().window
+    parser.add_argument("--corners", help="comma-separated corners at which the run is made; all when not given")
+    arguments = parser.parse_args()
+    window = arguments.window
     if not 8 <= window <= measure.WINDOW:
         fail(f"a window of {window} cycles is outside 8 to {measure.WINDOW}")
+    corner = os.environ["SIGNOFF_CORNER"]
+    if arguments.corners is not None and corner not in arguments.corners.split(","):
+        fail(f"not run at {corner}: {SETTLING + window} cycles of the whole circuit take an hour or more of one core, "
+             f"so CI makes this run only at {arguments.corners}")
     folder = Path(os.environ["SIGNOFF_DIR"])
     vin, vdd = float(os.environ["SIGNOFF_VIN_DC"]), float(os.environ["SIGNOFF_VDD"])
     build_combiner(folder)

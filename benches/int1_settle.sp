@@ -97,7 +97,7 @@ rsa8 sa8_s sa8 50
 
 * u1 held at the strobes that close each step, at the bench period and at eight times it
 .control
-tran 20p 237.5n
+tran 20p 237.5n 0 0.5n
 let u1d = v(u1p) - v(u1n)
 let half = v(vdd)[0] / 2
 meas tran u_a find u1d when v(strobe)=$&half rise=1 from=147n
@@ -107,7 +107,7 @@ let step_a = u_b - u_a
 let step_b = u_c - u_b
 alterparam period=200n
 reset
-tran 100p 1.9u
+tran 100p 1.9u 0 2n
 let u1d = v(u1p) - v(u1n)
 let half = v(vdd)[0] / 2
 meas tran u_a find u1d when v(strobe)=$&half rise=1 from=1197n

@@ -12,7 +12,8 @@ start-up: supply and references ramp together with the clock running, whole modu
 .param period=25n ramp=200n
 
 * the limit is 20 mV, so the default relative tolerance serves and halves the time points; the trapezoidal
-* rule takes 30 % fewer Newton iterations than gear in the whole modulator
+* rule takes 30 % fewer Newton iterations than gear in the whole modulator; the step is held to 0.25 ns, as in the
+* conversion bench, so that it does not jump over the clock generator's delayed edges
 .option reltol=1e-3 method=trap
 
 xdut vinp vinn refp refn vcm ibias clk mode_b rst_n t1 t2 t3 t4 t5 t6 t7 s1 s2 s3 dclk vdd 0 tacit_mash
@@ -51,7 +52,7 @@ rrst rst_s rst_n 50
 .meas tran cm1 avg par('(v(xdut.u1p)+v(xdut.u1n))/2') from='ramp+2u-period' to='ramp+2u'
 .meas tran cm2 avg par('(v(xdut.u2p)+v(xdut.u2n))/2') from='ramp+2u-period' to='ramp+2u'
 .save v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n)
-.tran 100p 2.2u 0 1n
+.tran 100p 2.2u 0 0.25n
 
 .control
 run
