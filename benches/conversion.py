@@ -76,8 +76,11 @@ acomb [d_rst d_clk d_s3 d_s2 d_s1 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] [d_y4 d_y3
 * rule takes 30 % fewer Newton iterations than gear here and tracked it within 0.1 mV of u1 over nine cycles
 .option reltol=1e-3 method=trap
 * steps of up to 1 ns jumped over the clock generator's delayed edges, whose small nodes carry too little charge for
-* the truncation error to see, and the run then stopped with a step too small (tt, at 557 ns); 0.25 ns costs no more
-* Newton iterations per cycle
+* the truncation error to see, and the run then stopped with a step too small (tt, at 557 ns); with 0.25 ns the runs
+* at tt still stopped at 1.63 us and 2.58 us, while the DWA rotated. 0.2 ns, or gmin raised from 1e-12 to 1e-10 S,
+* each carried the 1.63 us case through; both are kept. 1e-10 S leaks 0.1 nA per volt from a summing node, 3e-5
+* of a step's charge a cycle, and the step limit costs 5 % more Newton iterations a cycle
+.option gmin=1e-10
 .save {saved}
 .tran 50p {stop} 0 {step}
 .control
@@ -153,7 +156,7 @@ def write_deck(folder, vin, vdd, bias, cycles):
     text = DECK.format(vin=vin, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
                        vdd=vdd, half=vdd / 2, vinp=0.6 + vin / 2, vinn=0.6 - vin / 2, period=PERIOD, high=PERIOD / 2 - 100e-12,
                        release=RELEASE, release_end=RELEASE + 100e-12, saved=saved, stop=cycles * PERIOD + PERIOD / 2,
-                       step=0.25e-9, presets=" ".join(f"v({node})={level:.4f}" for node, level in presets.items()))
+                       step=0.2e-9, presets=" ".join(f"v({node})={level:.4f}" for node, level in presets.items()))
     (folder / "conversion.sp").write_text(text)
 
 

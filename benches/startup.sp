@@ -48,14 +48,17 @@ rmode mode_s mode_b 50
 vrst rst_s 0 pwl(0 0 {ramp+100n} 0 {ramp+100.1n} {vdd})
 rrst rst_s rst_n 50
 
-* common modes over the last cycle before 2 us after the ramp
-.meas tran cm1 avg par('(v(xdut.u1p)+v(xdut.u1n))/2') from='ramp+2u-period' to='ramp+2u'
-.meas tran cm2 avg par('(v(xdut.u2p)+v(xdut.u2n))/2') from='ramp+2u-period' to='ramp+2u'
 .save v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n)
 .tran 100p 2.2u 0 0.25n
 
+* common modes over the last cycle before 2 us after the ramp, 2.175 to 2.2 us (ramp + 2 us - period to
+* ramp + 2 us); measured in the control section, because a par() measure makes a B source that .save drops
 .control
 run
+let cm1v = (v(xdut.u1p) + v(xdut.u1n)) / 2
+let cm2v = (v(xdut.u2p) + v(xdut.u2n)) / 2
+meas tran cm1 avg cm1v from=2.175u to=2.2u
+meas tran cm2 avg cm2v from=2.175u to=2.2u
 let cm_error_mv = 1000 * abs(cm1 - 0.6)
 print cm_error_mv
 let cm_error_mv = 1000 * abs(cm2 - 0.6)

@@ -66,11 +66,17 @@ still open, the reason is given and the item stands in ``signoff/pending``.
      - The comparator is measured at 0 and 0.225 V, and its pairs are sized for the outer one.
      - Row ``comp_offset`` (40 mismatch samples at each threshold).
    * - R8
-     - About 4 s of CPU per clock cycle makes twelve conversion runs take about 38 minutes.
-     - medium
+     - About 4 s of CPU per clock cycle makes twelve conversion runs take about 38 minutes. Measured, a
+       cycle costs 13 to 25 s (finding F2), so one 272-cycle run takes one to two hours of one core, and
+       twelve cannot finish within CI's two hours on eight cores, let alone its 90 minutes.
+     - high (was medium)
      - 16 settling cycles, CPU seconds per cycle measured and recorded, no planted fault judged by the
-       conversion bench at every corner, a CI cap of 90 minutes.
-     - ``cpu_s_per_cycle`` printed by every conversion run, recorded in the README with the CI wall time.
+       conversion bench at every corner. Beyond the plan: the 272-cycle run is made at tt only; a
+       48-cycle ``loop_check`` run (16 settling, 32 measured) at every corner stands in for the loop,
+       decision and selection checks, and the planted faults rerun that short run at tt.
+     - ``cpu_s_per_cycle`` printed by every conversion and loop_check run, recorded in the README with the
+       CI wall time. Still open: ``dc_corners`` is not run at ss_cold, ss_hot and ff_hot and stands in
+       ``signoff/pending``; the 90-minute cap is not met with the corners in.
    * - C1
      - With every DAC unit resting at refn in p1 and the sampling capacitors' bottom plates returning to
        vcm in p2, each cycle adds 9 Cu x 0.3 V of common-mode charge to the summing node; it settles at
@@ -86,29 +92,34 @@ still open, the reason is given and the item stands in ``signoff/pending``.
      - A stage two that is dead only at a slow or fast corner passes every row, because
        ``loop_residual`` was held at tt alone; the circuit is then a first-order modulator.
      - high
-     - ``loop_residual`` is held at every corner from the runs that ``dc_corners`` already makes.
-     - Row ``loop_residual`` (every corner, three inputs); ``loop_residual_tt`` keeps the planted fault
-       to one run.
+     - ``loop_residual`` is held at every corner. The suggested source, the runs that ``dc_corners``
+       makes, does not exist in CI (R8), so a 48-cycle run at every corner supplies it.
+     - Rows ``loop_residual`` (tt, three inputs, 256 cycles) and ``loop_residual_corners`` (every corner,
+       one input, 32 cycles); ``loop_residual_tt`` keeps the planted fault ``int2_samples_in_p2`` to one
+       short run. ss_cold and ff_hot do not run yet (pending).
    * - C3
      - A DWA pointer that never advances changes no DC figure, since the conversion bench has equal
        units.
      - high
      - The conversion bench captures the nine stage-one selections (and stage two's) every cycle and
        checks them against k and the pointer rule, with no mismatch allowed.
-     - Rows ``unit_select`` and ``unit_select_tt`` with the planted fault ``dwa_stuck_pointer``.
+     - Rows ``unit_select`` (tt), ``unit_select_corners`` and ``unit_select_tt`` with the planted fault
+       ``dwa_stuck_pointer``.
    * - C4
      - Comparators 1, 3 and 5 on the taps of 2, 4 and 6, and comparator 7 stuck at 0, leave YLS at -1
        and change no row.
      - high
      - At every strobe the conversion bench compares the ten latched decisions with the sampled U1 and
        U2 and the nominal thresholds, and counts decisions wrong by more than 20 mV.
-     - Rows ``decisions`` and ``decisions_tt`` with the planted fault ``comparators_on_even_taps``.
+     - Rows ``decisions`` (tt) and ``decisions_corners``. Both fail now on real kickback errors (finding
+       F6), so the planted wiring fault would be caught trivially; it is not built and stands in
+       ``signoff/pending`` as ``fault_decisions`` until the rows are met.
 
 Findings of the first cut
 -------------------------
 
-Building the whole modulator in transistors showed five more faults of the plan. Each is listed with the
-run that showed it.
+Building the whole modulator in transistors showed six more faults of the plan (F1 to F6) and one of the
+project's own benches that the plan did not foresee (F7). Each is listed with the run that showed it.
 
 .. list-table::
    :header-rows: 1
@@ -129,15 +140,19 @@ run that showed it.
        ss_hot, longer than the strobe delay plus the slowest decision (2.3 ns at ss_hot).
      - Row ``clk_gap`` (bench ``clk_phases``); ``decisions`` in every conversion run.
    * - F2
-     - R8's 2 to 4 s of CPU per clock cycle is short by an order of magnitude. The modulator has 1,440 PSP
-       transistors; each Newton iteration takes 25 ms, a cycle about 270 time points and 4 iterations each, so
-       30 s per cycle at tt (bench ``conversion``, tt, 16-cycle trial, ``cpu_s_per_cycle``). The XSPICE
-       bridges also cut ``trtol`` from 7 to 1 for the whole circuit, which doubled the time points until
-       ``xtrtol`` was set. Twelve 272-cycle runs then take about 2.3 h each.
+     - R8's 2 to 4 s of CPU per clock cycle is short by a factor of four to six. The modulator has 1,122
+       PSP transistors. One PSP evaluation through OSDI takes about 12 us (1,000 transistors alone: 11.9 ms
+       per Newton iteration), so one iteration of the whole circuit takes 12.6 ms on a quiet machine and
+       up to 33 ms with eight runs sharing it. A cycle takes about 140 accepted time points and 1,000 Newton
+       iterations with the trapezoidal rule (1,430 with gear): 13 s per cycle when quiet, 20 to 25 s under
+       CI's load (bench ``conversion``, tt, 12- and 24-cycle trials, ``rusage``). R8 counted time points
+       but not the four to seven iterations that each takes.
      - high
-     - ``xtrtol=7``, a hand-written DWA with far fewer transistors, and a maximum step of 1 ns. The CI time
-       that remains is recorded in the README; the 90-minute cap is not met (see there).
-     - ``cpu_s_per_cycle`` of every conversion run.
+     - ``xtrtol=7``, the trapezoidal rule, a hand-written DWA with far fewer transistors. Looser tolerances
+       (reltol 2e-3 or 3e-3, chgtol 1e-13) cut the time points but stopped the runs or moved U1 by 0.1 V
+       within two cycles, and were not taken. The 272-cycle run is made at tt only (R8).
+     - ``cpu_s_per_cycle`` of every conversion and loop_check run; the README records it with the CI wall
+       time.
    * - F3
      - R2's 50 mV of Vds - Vdsat cannot be met by a cascoded PMOS load at 0.8 V out and 1.08 V supply: the
        PSP models give vdsat of about 4.5 kT/q in weak inversion (92 mV at -40 C, 135 mV at 85 C), so the two
@@ -158,3 +173,23 @@ run that showed it.
      - medium
      - A hand-written DWA and drivers.
      - Row ``dwa_rule`` (bench ``dwa_use``), with the device count in the cell.
+   * - F6
+     - Kickback of seven StrongARM latches onto U1. When the strobe rises, U1's common mode falls by about
+       100 mV and its difference by 21 mV within 0.3 ns, while the latches are deciding; the +75 mV
+       comparator read 0 with U1 at +125 mV, and four decisions of twelve cycles were wrong by more than
+       20 mV (bench ``conversion``, tt, 12-cycle trial). The plan gives the comparators no preamplifier or
+       input isolation and judges offset on a comparator alone (``comp_offset``), which cannot show it.
+     - high
+     - None yet; for the corner work: isolate the latch inputs from U1 (a preamplifier, or sampling U1 onto
+       small capacitors before the strobe), or strobe while the OTA still drives U1 hard.
+     - Rows ``decisions`` and ``decisions_corners``, pending.
+   * - F7
+     - The whole-circuit transient stopped with "timestep too small" at instants that depend on the run
+       (tt at 557 ns and 507 ns, ff_hot at 380 ns, ss_cold at 466 ns), with gear as with the trapezoidal
+       rule. A step of up to 1 ns jumped over the clock generator's delayed edges, whose small nodes carry
+       less charge than ``chgtol``, so the truncation error did not see them. The plan sets no step and
+       budgets no robustness run; the first-cut bench's 1 ns maximum step was the project's own choice.
+     - high
+     - A maximum step of 0.25 ns, which costs no more Newton iterations per cycle (1,024 against 1,000):
+       the tt case then ran through. ss_cold still stops (at 454 ns) and stays open with the corners.
+     - Every conversion and loop_check run; ``decisions_corners`` and the other corner rows at ss_cold.

@@ -21,8 +21,32 @@ Simulation time
    The first conversion trials (bench ``conversion``, tt, 16 cycles) took 33 s of CPU per clock cycle,
    against the plan's 2 to 4 s. The XSPICE bridges of the combiner make ngspice cut ``trtol`` from 7 to 1
    for the whole circuit, which doubled the time points; the DWA and DAC drivers, 871 of the 1,440
-   transistors, took 63 % of each Newton iteration. Fix: ``set xtrtol=7`` in the conversion deck, a
-   relative tolerance of 3e-3 in that deck only, and a hand-written DWA with far fewer transistors.
+   transistors, took 63 % of each Newton iteration. Fix: ``set xtrtol=7`` in the conversion deck and a
+   hand-written DWA with far fewer transistors. A later count (12-cycle trials at tt, ``rusage``): gear took
+   1,430 Newton iterations a cycle and the trapezoidal rule 1,000, at 12.6 ms each, since each of the 1,122
+   PSP transistors costs about 12 us per evaluation; the trapezoidal rule is now used and followed gear's U1
+   within 0.1 mV for nine cycles. A relative tolerance of 2e-3 or 3e-3, or ``chgtol=1e-13``, stopped the run
+   or moved U1 by 0.1 V within two cycles, and was dropped. With eight runs sharing the machine an iteration
+   takes up to 33 ms, so a 272-cycle run takes one to two hours and CI makes it at tt only (design review
+   R8, F2).
+
+Step too small in the whole-circuit runs
+   The conversion runs stopped with "timestep too small; cause unrecorded" at instants that moved with
+   the settings: tt at 557 ns (vin 0.05) and 507 ns (vin 0.23), ff_hot at 380 ns, and with gear at 456 ns
+   (bench ``conversion``, CI trial). Before the stop at 557 ns, read with every node saved, the last
+   accepted step was 0.8 ns long and carried a delayed edge of the clock generator (``p2lateb`` from 0.06
+   to 0.73 V, the strobe one-shot from 1.2 to 0.62 V): those nodes hold a few fF, less charge than
+   ``chgtol``, so the truncation error did not see them. The same run without the combiner's bridges ran
+   through; with the bridges, ``irreversible=0`` on the co-simulation stopped at the same instant.
+   ``chgtol`` of 1e-15 or 1e-16 also ran through but took 1.4 to 2.2 times the iterations. Fix: a maximum
+   step of 0.25 ns in the conversion and start-up decks, at the same 1,000 iterations a cycle; the 557 ns
+   case ran through to 600 ns. ss_cold still stops, at 454 ns, and stays open with the corners.
+
+Default step of the integrator bench
+   ``int1_settle`` took ten minutes a run because ``tran 20p 237.5n`` and ``tran 100p 1.9u`` without a
+   maximum step let ngspice cap the step at 20 ps and 100 ps. With 0.5 ns and 2 ns it takes two to three
+   minutes, and the settling error at tt moved from 0.0067 and 0.0031 % to 0.0041 and 0.0092 %, both within
+   the bench's noise and far below the 0.5 % limit.
 
 Stage-two comparators shorted to the DWA outputs
    In the top level the complements of the stage-two comparators were named ``sb1`` to ``sb3``, the names of
@@ -46,10 +70,11 @@ Analog copies of the combiner output
 
 Comparator kickback on U1
    When the strobe rises, the seven stage-one StrongARM latches pull the common mode of U1 from 0.6 to
-   about 0.47 V, and the latches that decide first disturb those still deciding. In a 36-cycle run one latch
-   (the -75 mV comparator) decided the wrong way with U1 38 mV beyond its threshold (bench ``conversion``,
-   tt). The error is shaped like any quantiser error, so the DC average is unaffected; it stays open in the
-   ``decisions`` row for the corner work.
+   about 0.47 V and its difference by about 21 mV, and the latches that decide first disturb those still
+   deciding. In a 36-cycle run one latch (the -75 mV comparator) decided the wrong way with U1 38 mV beyond
+   its threshold; in a 12-cycle run the +75 mV comparator read 0 four times with U1 at +112 to +125 mV
+   (bench ``conversion``, tt). The error is shaped like any quantiser error, so the DC average is unaffected;
+   it stays open in the ``decisions`` rows for the corner work (design review F6).
 
 Integrator bench measures
    The first ``int1_settle`` deck measured ``v(u1p,u1n)`` in ``.meas ... find``, which ngspice 45 does not

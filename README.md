@@ -43,13 +43,13 @@ it. RESULTS_TABLE
 
 ## Running it
 
-The project needs ngspice 45 with OSDI and XSPICE, Verilator, Yosys, Python 3 with NumPy and pytest,
+The project needs ngspice 45 with OSDI and XSPICE, Verilator, Python 3 with NumPy and pytest,
 the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`, which judges every row of the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`.
 
-Main job, the whole modulator converting a DC input at the typical corner (installs NumPy and pytest,
-about two hours of CPU):
+Main job, the whole modulator converting a DC input at the typical corner for 16 settling and 256
+measured cycles (sets up the test venv first; about an hour of one core on a quiet machine):
 
     make sim VIN=0.05
 
