@@ -77,10 +77,8 @@ acomb [d_rst d_clk d_s3 d_s2 d_s1 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] [d_y4 d_y3
 .option reltol=1e-3 method=trap
 * steps of up to 1 ns jumped over the clock generator's delayed edges, whose small nodes carry too little charge for
 * the truncation error to see, and the run then stopped with a step too small (tt, at 557 ns); with 0.25 ns the runs
-* at tt still stopped at 1.63 us and 2.58 us, while the DWA rotated. 0.2 ns, or gmin raised from 1e-12 to 1e-10 S,
-* each carried the 1.63 us case through; both are kept. 1e-10 S leaks 0.1 nA per volt from a summing node, 3e-5
-* of a step's charge a cycle, and the step limit costs 5 % more Newton iterations a cycle
-.option gmin=1e-10
+* at tt still stopped at 1.63 us and 2.58 us, while the DWA rotated. 0.2 ns carried the 1.63 us case through, at 5 %
+* more Newton iterations a cycle. gmin of 1e-10 S did too, but the operating point at tt then failed for -0.28 V
 .save {saved}
 .tran 50p {stop} 0 {step}
 .control

@@ -184,12 +184,14 @@ project's own benches that the plan did not foresee (F7). Each is listed with th
        small capacitors before the strobe), or strobe while the OTA still drives U1 hard.
      - Rows ``decisions`` and ``decisions_corners``, pending.
    * - F7
-     - The whole-circuit transient stopped with "timestep too small" at instants that depend on the run
-       (tt at 557 ns and 507 ns, ff_hot at 380 ns, ss_cold at 466 ns), with gear as with the trapezoidal
-       rule. A step of up to 1 ns jumped over the clock generator's delayed edges, whose small nodes carry
-       less charge than ``chgtol``, so the truncation error did not see them. The plan sets no step and
-       budgets no robustness run; the first-cut bench's 1 ns maximum step was the project's own choice.
+     - The whole-circuit transient stopped with "timestep too small; cause unrecorded" at instants that
+       depend on the run (tt at 557 ns, 1.63 us and 2.58 us, ff_hot at 380 ns, ss_cold at 454 and 466 ns),
+       with gear as with the trapezoidal rule. One cause was found: a step of up to 1 ns jumped over the
+       clock generator's delayed edges, whose small nodes carry less charge than ``chgtol``. The later
+       stops name no node and their cause is not found. The plan sets no step and budgets no robustness
+       run; the first-cut bench's 1 ns maximum step was the project's own choice.
      - high
-     - A maximum step of 0.25 ns, which costs no more Newton iterations per cycle (1,024 against 1,000):
-       the tt case then ran through. ss_cold still stops (at 454 ns) and stays open with the corners.
-     - Every conversion and loop_check run; ``decisions_corners`` and the other corner rows at ss_cold.
+     - A maximum step of 0.2 ns in the conversion deck, which carried a failing case through (gmin of
+       1e-10 S did too, but broke the operating point at tt); a 272-cycle run is the test. ss_cold stays
+       open with the corners.
+     - Every conversion and loop_check run; the corner rows at ss_cold.

@@ -38,9 +38,19 @@ Step too small in the whole-circuit runs
    to 0.73 V, the strobe one-shot from 1.2 to 0.62 V): those nodes hold a few fF, less charge than
    ``chgtol``, so the truncation error did not see them. The same run without the combiner's bridges ran
    through; with the bridges, ``irreversible=0`` on the co-simulation stopped at the same instant.
-   ``chgtol`` of 1e-15 or 1e-16 also ran through but took 1.4 to 2.2 times the iterations. Fix: a maximum
-   step of 0.25 ns in the conversion and start-up decks, at the same 1,000 iterations a cycle; the 557 ns
-   case ran through to 600 ns. ss_cold still stops, at 454 ns, and stays open with the corners.
+   ``chgtol`` of 1e-15 or 1e-16 also ran through but took 1.4 to 2.2 times the iterations. A maximum step
+   of 0.25 ns carried the 557 ns case through at the same 1,000 iterations a cycle, but the CI runs at tt
+   then stopped at 1.627 us (vin 0.05) and 2.577 us (vin 0.23), while the DWA's outputs were switching,
+   and ss_cold at 454 ns. On the 1.627 us case, 0.2 ns alone and gmin raised from 1e-12 to 1e-10 S alone
+   each ran through to 1.75 us, and gear stopped at 1.30 us after 150,000 iterations. With 1e-10 S the
+   operating point at tt for -0.28 V then failed, so it was dropped. Fix: a maximum step of 0.2 ns in the
+   conversion deck; the start-up deck, which ran through at every corner, keeps 0.25 ns.
+   The cause inside ngspice is not found: the stops name no node.
+
+Start-up bench without a figure
+   ``startup`` ran through 2.2 us at all four corners and printed nothing: ``.meas tran cm1 avg par(...)``
+   makes a hidden B source, which the deck's ``.save`` list dropped, so the measure found no vector (CI
+   trial). Fix: the common modes are formed with ``let`` and averaged by ``meas`` in the control section.
 
 Default step of the integrator bench
    ``int1_settle`` took ten minutes a run because ``tran 20p 237.5n`` and ``tran 100p 1.9u`` without a
