@@ -74,9 +74,10 @@ still open, the reason is given and the item stands in ``signoff/pending``.
        conversion bench at every corner. Beyond the plan: the 272-cycle run is made at tt only; a
        48-cycle ``loop_check`` run (16 settling, 32 measured) at every corner stands in for the loop,
        decision and selection checks, and the planted faults rerun that short run at tt.
-     - ``cpu_s_per_cycle`` printed by every conversion and loop_check run, recorded in the README with the
-       CI wall time. Still open: ``dc_corners`` is not run at ss_cold, ss_hot and ff_hot and stands in
-       ``signoff/pending``; the 90-minute cap is not met with the corners in.
+     - ``cpu_s_per_cycle`` printed by every conversion and loop_check run (15.2 to 16.5 s in CI at tt,
+       ss_cold and ss_hot), recorded in the README with the CI wall time (5,358 s on eight cores, with the
+       conversion at tt only). Still open: ``dc_corners`` is not run at ss_cold, ss_hot and ff_hot and
+       stands in ``signoff/pending``; with the corners in, CI would need about 14 hours of CPU.
    * - C1
      - With every DAC unit resting at refn in p1 and the sampling capacitors' bottom plates returning to
        vcm in p2, each cycle adds 9 Cu x 0.3 V of common-mode charge to the summing node; it settles at
@@ -192,6 +193,7 @@ project's own benches that the plan did not foresee (F7). Each is listed with th
        run; the first-cut bench's 1 ns maximum step was the project's own choice.
      - high
      - A maximum step of 0.2 ns in the conversion deck, which carried a failing case through (gmin of
-       1e-10 S did too, but broke the operating point at tt); a 272-cycle run is the test. ss_cold stays
-       open with the corners.
-     - Every conversion and loop_check run; the corner rows at ss_cold.
+       1e-10 S did too, but broke the operating point at tt). ss_cold's 48-cycle run now runs through,
+       but the tt run at 0.23 V stopped at 477 ns, so the stops are not cured; the cause is open.
+     - Every conversion and loop_check run; ``dc_tt`` and the other tt rows of the conversion bench,
+       pending.

@@ -43,9 +43,10 @@ Step too small in the whole-circuit runs
    then stopped at 1.627 us (vin 0.05) and 2.577 us (vin 0.23), while the DWA's outputs were switching,
    and ss_cold at 454 ns. On the 1.627 us case, 0.2 ns alone and gmin raised from 1e-12 to 1e-10 S alone
    each ran through to 1.75 us, and gear stopped at 1.30 us after 150,000 iterations. With 1e-10 S the
-   operating point at tt for -0.28 V then failed, so it was dropped. Fix: a maximum step of 0.2 ns in the
-   conversion deck; the start-up deck, which ran through at every corner, keeps 0.25 ns.
-   The cause inside ngspice is not found: the stops name no node.
+   operating point at tt for -0.28 V then failed, so it was dropped. Fix, in part: a maximum step of 0.2 ns
+   in the conversion deck, with which ss_cold's 48-cycle run goes through; the start-up deck, which ran
+   through at every corner, keeps 0.25 ns. Still open: the tt run at 0.23 V then stopped at 477 ns. The
+   cause inside ngspice is not found, since the stops name no node.
 
 Start-up bench without a figure
    ``startup`` ran through 2.2 us at all four corners and printed nothing: ``.meas tran cm1 avg par(...)``
