@@ -12,8 +12,9 @@ start-up: supply and references ramp together with the clock running, whole modu
 .param period=25n ramp=200n
 
 * the limit is 20 mV, so the default relative tolerance serves and halves the time points; the trapezoidal
-* rule takes 30 % fewer Newton iterations than gear in the whole modulator; the step is held to 0.25 ns, as in the
-* conversion bench, so that it does not jump over the clock generator's delayed edges
+* rule takes 30 % fewer Newton iterations than gear in the whole modulator; the step is held to 0.25 ns so that it
+* does not jump over the clock generator's delayed edges (the conversion bench needed 0.2 ns; this deck ran through
+* at every corner with 0.25 ns)
 .option reltol=1e-3 method=trap
 
 xdut vinp vinn refp refn vcm ibias clk mode_b rst_n t1 t2 t3 t4 t5 t6 t7 s1 s2 s3 dclk vdd 0 tacit_mash

@@ -186,7 +186,8 @@ project's own benches that the plan did not foresee (F7). Each is listed with th
      - Rows ``decisions`` and ``decisions_corners``, pending.
    * - F7
      - The whole-circuit transient stopped with "timestep too small; cause unrecorded" at instants that
-       depend on the run (tt at 557 ns, 1.63 us and 2.58 us, ff_hot at 380 ns, ss_cold at 454 and 466 ns),
+       depend on the run (benches ``conversion`` and ``loop_check`` in ``.ci/run`` and in trials: tt at
+       557 ns, 1.63 us and 2.58 us, ff_hot at 380 ns, ss_cold at 454 and 466 ns),
        with gear as with the trapezoidal rule. One cause was found: a step of up to 1 ns jumped over the
        clock generator's delayed edges, whose small nodes carry less charge than ``chgtol``. The later
        stops name no node and their cause is not found. The plan sets no step and budgets no robustness

@@ -84,8 +84,22 @@ Comparator kickback on U1
    about 0.47 V and its difference by about 21 mV, and the latches that decide first disturb those still
    deciding. In a 36-cycle run one latch (the -75 mV comparator) decided the wrong way with U1 38 mV beyond
    its threshold; in a 12-cycle run the +75 mV comparator read 0 four times with U1 at +112 to +125 mV
-   (bench ``conversion``, tt). The error is shaped like any quantiser error, so the DC average is unaffected;
-   it stays open in the ``decisions`` rows for the corner work (design review F6).
+   (bench ``conversion``, tt). In the 256-cycle CI runs at tt the check counted 158 wrong decisions at
+   -0.28 V and 41 at 0.05 V (bench ``conversion``, tt, ``.ci/run``). The error is shaped like any quantiser
+   error, so the DC average is unaffected (0.022 and 0.0079 % in those runs); no fix yet, it stays open in
+   the ``decisions`` rows for the corner work (design review F6).
+
+Start-up common mode off by 17 to 60 mV
+   Two microseconds after the supply ramp, U1's common mode averaged over the last cycle sat 40 to 60 mV
+   below 0.6 V and U2's 17 to 52 mV above, at every corner (bench ``startup``, ``.ci/run``). Part of U1's
+   offset is the strobe kickback above, which pulls it down by about 100 mV for a few ns each cycle; the
+   rest, and U2's, is not yet separated from the switched-capacitor CMFB's levels. No fix yet; the row is
+   pending.
+
+OTA headroom at ss_cold and ff_hot
+   The smallest Vds - Vdsat of the OTA devices was -5.6 mV at ss_cold and 3.5 mV at ff_hot against the
+   review's 50 mV (bench ``ota_dc``, ``.ci/run``): the cascoded PMOS load at 0.8 V out needs about 0.28 V of
+   a 1.08 V supply in weak inversion (design review F3). No fix yet; the row is pending.
 
 Integrator bench measures
    The first ``int1_settle`` deck measured ``v(u1p,u1n)`` in ``.meas ... find``, which ngspice 45 does not
