@@ -2,8 +2,9 @@
 
 --window N measures N cycles after the 16 settling cycles instead of 256; the loop_check bench uses 32, enough to
 judge the loop residual, the decisions and the unit selections, and prints no DC error, which needs the full window.
---corners tt,... runs only at the listed corners and fails at any other with the reason: a 272-cycle run takes an
-hour or more of one core, and CI has two hours on eight cores for every bench.
+Each run first finds its operating point with the sparse solver, from the committed tt point in
+benches/conversion.nodeset, and writes it to nodeset.inc in its folder; the transient then starts from there with
+KLU. `make nodeset` makes the committed point anew from a tt run.
 """
 
 import argparse
@@ -30,7 +31,7 @@ SUMMING_ONE = 0.355     # vcmi + 0.3 x (9 - 8) / 17
 SUMMING_TWO = 0.25      # vcmi - 0.3 x (16 - 9) / 25
 
 DECK = """\
-* tacit-mash conversion at vin_dc = {vin}
+* tacit-mash {purpose} at vin_dc = {vin}
 .include "{header}"
 .include "{netlist}"
 .include "{root}/cells/int2.spice"
@@ -75,22 +76,42 @@ acomb [d_rst d_clk d_s3 d_s2 d_s1 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] [d_y4 d_y3
 * 2e-3 or 3e-3 would cut the time points but stop with a step too small at a comparator reset; the trapezoidal
 * rule takes 30 % fewer Newton iterations than gear here and tracked it within 0.1 mV of u1 over nine cycles
 .option reltol=1e-3 method=trap
+* the bridges' inputs move more than XSPICE's per-iteration limit (25 % or 0.1 V) at every comparator edge, and
+* the limit then flags non-convergence without naming a node until the step is too small (tt, 0.23 V, 477 ns)
+.option convstep=1000 convabsstep=1000
+{solver}
+{nodeset}
 * steps of up to 1 ns jumped over the clock generator's delayed edges, whose small nodes carry too little charge for
 * the truncation error to see, and the run then stopped with a step too small (tt, at 557 ns); with 0.25 ns the runs
 * at tt still stopped at 1.63 us and 2.58 us, while the DWA rotated. 0.2 ns carried the 1.63 us case through, at 5 %
 * more Newton iterations a cycle. gmin of 1e-10 S did too, but the operating point at tt then failed for -0.28 V
+{analysis}
+.end
+"""
+
+RUN = """\
 .save {saved}
 .tran 50p {stop} 0 {step}
 .control
+set num_threads=1
 set filetype=binary
 * the bridges and the combiner are event-driven, so they need no tighter truncation error than the transistors
 set xtrtol=7
 run
 write conversion.raw
 eprvcd d_y4 d_y3 d_y2 d_y1 d_y0 d_clk > combiner.vcd
-.endc
-.end
-"""
+.endc"""
+
+# the transient's own operating point, every node saved at its first instant
+OPERATING_POINT = """\
+.save all
+.tran 1p 2p 0 1p
+.control
+set num_threads=1
+set filetype=binary
+run
+write operating_point.raw
+.endc"""
 
 BIAS_DECK = """\
 * bias lines for the presets
@@ -107,8 +128,8 @@ print v(vbp) v(vbpc) v(vbnc) v(vbn)
 """
 
 LOGIC = ["t1", "t2", "t3", "t4", "t5", "t6", "t7", "s1", "s2", "s3",
-         *[f"xdut.sa{i}" for i in range(9)], *[f"xdut.sb{i}" for i in range(9)], "xdut.strobe", "rst_n"]
-ANALOG = ["xdut.u1p", "xdut.u1n", "xdut.u2p", "xdut.u2n"]
+         *[f"xdut.sa{i}" for i in range(9)], *[f"xdut.sb{i}" for i in range(9)], "xdut.strobe", "xdut.p2e", "rst_n"]
+ANALOG = ["xdut.u1p", "xdut.u1n", "xdut.u2p", "xdut.u2n", "xdut.xint1.xp", "xdut.xint1.xn", "xdut.xint2.xp", "xdut.xint2.xn"]
 # power out of a voltage source is -v i(v); out of iibias it is v(ibias) x 10 uA
 SUPPLIES = [("vdd", "vdd"), ("vrefp", "refp_s"), ("vrefn", "refn_s"), ("vvcm", "vcm_s"), ("vinp", "vinp_s"),
             ("vinn", "vinn_s"), ("vclk", "clk_s"), ("vmode", "mode_s"), ("vrst", "rst_s")]
@@ -142,35 +163,69 @@ def bias_lines(folder, vdd):
     return {name: float(value) for name, value in levels.items()}
 
 
-def write_deck(folder, vin, vdd, bias, cycles):
+def nodeset_lines(levels):
+    items = [f"v({node})={level:.5g}" for node, level in sorted(levels.items())]
+    return "\n".join(".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
+
+
+def scaled_nodeset(vdd):
+    """The committed tt operating point as .nodeset lines, with the nodes above 1 V moved with the supply."""
+    seed = ROOT / "benches" / "conversion.nodeset"
+    if not seed.exists():
+        return "* no committed operating point"
+    levels = dict(re.findall(r"v\(([^)]+)\)=(\S+)", seed.read_text()))
+    return nodeset_lines({node: float(level) + (vdd - 1.2) * (float(level) > 1.0) for node, level in levels.items()})
+
+
+def write_deck(folder, name, vin, vdd, bias, cycles, solver, nodeset, analysis):
     presets = {f"xdut.{name}": value for name, value in bias.items()}
     presets |= {node: 0.6 for node in ("xdut.u1p", "xdut.u1n", "xdut.u2p", "xdut.u2n")}
     presets |= {f"xdut.xint1.{node}": SUMMING_ONE for node in ("xp", "xn", "tp", "tn")}
     presets |= {f"xdut.xint2.{node}": SUMMING_TWO for node in ("xp", "xn", "tp", "tn")}
     presets |= {f"xdut.xint{stage}.cmc": bias["vbn"] for stage in (1, 2)}
     presets |= {node: level for node, level in (("refp", 0.9), ("refn", 0.3), ("vcm", 0.6), ("vdd", vdd))}
-    saved = " ".join([*(f"v({name})" for name in LOGIC + ANALOG), "v(ibias)",
+    saved = " ".join([*(f"v({node})" for node in LOGIC + ANALOG), "v(ibias)",
                       *(f"v({node}) i({source})" for source, node in SUPPLIES)])
-    text = DECK.format(vin=vin, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                       vdd=vdd, half=vdd / 2, vinp=0.6 + vin / 2, vinn=0.6 - vin / 2, period=PERIOD, high=PERIOD / 2 - 100e-12,
-                       release=RELEASE, release_end=RELEASE + 100e-12, saved=saved, stop=cycles * PERIOD + PERIOD / 2,
-                       step=0.2e-9, presets=" ".join(f"v({node})={level:.4f}" for node, level in presets.items()))
-    (folder / "conversion.sp").write_text(text)
+    text = DECK.format(purpose=name.removesuffix(".sp").replace("_", " "), vin=vin, header=os.environ["SIGNOFF_HEADER"],
+                       netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd, half=vdd / 2, vinp=0.6 + vin / 2,
+                       vinn=0.6 - vin / 2, period=PERIOD, high=PERIOD / 2 - 100e-12, release=RELEASE,
+                       release_end=RELEASE + 100e-12, solver=solver, nodeset=nodeset,
+                       analysis=analysis.format(saved=saved, stop=cycles * PERIOD + PERIOD / 2, step=0.2e-9),
+                       presets=" ".join(f"v({node})={level:.4f}" for node, level in presets.items()))
+    (folder / name).write_text(text)
 
 
-def simulate(folder):
+def simulate(folder, deck):
+    log_name = deck.replace(".sp", ".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(folder / "conversion.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(folder / log_name, "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    text = (folder / "conversion.log").read_text(errors="replace")
+    text = (folder / log_name).read_text(errors="replace")
     trouble = [line for line in text.split("\n")
                if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower() or "aborted" in line]
     if done.returncode or trouble:
-        fail(f"ngspice exit {done.returncode}: {trouble[:2]}; see conversion.log")
+        fail(f"ngspice exit {done.returncode}: {trouble[:2]}; see {log_name}")
     if "Transient op finished" in text:
-        print("note: the operating point converged only by ngspice's transient fallback")
+        print(f"note: {deck}: the operating point converged only by ngspice's transient fallback")
     return seconds
+
+
+def operating_point(folder, vin, vdd, bias):
+    """Every node at the first instant of the transient, written to nodeset.inc for the run proper.
+
+    KLU finds no operating point from a cold start at tt, and the sparse solver none at ff_hot; the sparse solver
+    from the committed point, then KLU from this exact one, converge.
+    """
+    write_deck(folder, "operating_point.sp", vin, vdd, bias, 0, "", scaled_nodeset(vdd), OPERATING_POINT)
+    simulate(folder, "operating_point.sp")
+    try:
+        start = measure.read_raw(folder / "operating_point.raw")
+    except (measure.MeasureError, OSError) as error:
+        fail(f"operating point: {error}")
+    # the device models' internal nodes carry a '#' and take no nodeset
+    levels = {name[2:-1]: float(wave[0]) for name, wave in start.items() if name.startswith("v(") and "#" not in name}
+    (folder / "nodeset.inc").write_text(f"* operating point at vin_dc = {vin}, vdd = {vdd}\n" + nodeset_lines(levels) + "\n")
 
 
 def figures(waves, events, vin, vdd, count):
@@ -205,6 +260,15 @@ def figures(waves, events, vin, vdd, count):
     sa = np.array([level(f"xdut.sa{i}", mid) for i in range(9)]).T
     sb = np.array([level(f"xdut.sb{i}", mid) for i in range(9)]).T
 
+    # common modes where they are used: outputs at the strobe, OTA inputs at the end of integration (fall of p2e)
+    ends = measure.crossings(time, waves["xdut.p2e"], vdd / 2, rising=False)
+    before = np.searchsorted(ends, window) - 1
+    if np.any(before < 0):
+        fail("a strobe of the window has no end of integration before it")
+    mean = lambda node, at: (measure.sample(time, waves[f"{node}p"], at) + measure.sample(time, waves[f"{node}n"], at)) / 2
+    modes = {"u1_cm": mean("xdut.u1", held), "u2_cm": mean("xdut.u2", held),
+             "sum1_cm": mean("xdut.xint1.x", ends[before]), "sum2_cm": mean("xdut.xint2.x", ends[before])}
+
     start, stop = window[0], window[-1] + PERIOD
     sources = [(waves[node], -waves[f"i({source})"]) for source, node in SUPPLIES]
     sources.append((waves["ibias"], np.full(time.size, 10e-6)))
@@ -220,26 +284,23 @@ def figures(waves, events, vin, vdd, count):
         "word_mismatches": int(np.sum(word[2:] != expected)),
         "u1_peak_v": float(np.abs(u1).max()),
         "u2_peak_v": float(np.abs(u2).max()),
-    }
+    } | {f"{name}_{end}_v": float(pick(level)) for name, level in modes.items() for end, pick in (("min", np.min), ("max", np.max))}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--window", type=int, default=measure.WINDOW, help="measured cycles after the settling ones")
-    parser.add_argument("--corners", help="comma-separated corners at which the run is made; all when not given")
     arguments = parser.parse_args()
     window = arguments.window
     if not 8 <= window <= measure.WINDOW:
         fail(f"a window of {window} cycles is outside 8 to {measure.WINDOW}")
-    corner = os.environ["SIGNOFF_CORNER"]
-    if arguments.corners is not None and corner not in arguments.corners.split(","):
-        fail(f"not run at {corner}: {SETTLING + window} cycles of the whole circuit take an hour or more of one core, "
-             f"so CI makes this run only at {arguments.corners}")
     folder = Path(os.environ["SIGNOFF_DIR"])
     vin, vdd = float(os.environ["SIGNOFF_VIN_DC"]), float(os.environ["SIGNOFF_VDD"])
     build_combiner(folder)
-    write_deck(folder, vin, vdd, bias_lines(folder, vdd), SETTLING + window)
-    seconds = simulate(folder)
+    bias = bias_lines(folder, vdd)
+    operating_point(folder, vin, vdd, bias)
+    write_deck(folder, "conversion.sp", vin, vdd, bias, SETTLING + window, ".option klu", '.include "nodeset.inc"', RUN)
+    seconds = simulate(folder, "conversion.sp")
     try:
         waves = {re.sub(r"^v\((.*)\)$", r"\1", name): wave for name, wave in measure.read_raw(folder / "conversion.raw").items()}
         values = figures(waves, measure.read_vcd(folder / "combiner.vcd"), vin, vdd, window)

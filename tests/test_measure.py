@@ -77,6 +77,13 @@ def test_words_of_a_thermometer():
     assert (v1[0], v1m[0], v2[0], y[0], yls[0]) == (3, 2, -1, 3, 1)
 
 
+@pytest.mark.parametrize("ones, v1m", [(0, -6), (1, -6), (2, -2), (3, -2), (4, 2), (5, 2), (6, 6), (7, 6)])
+def test_words_take_v1m_from_comparators_two_four_six(ones, v1m):
+    t = np.array([[int(column < ones) for column in range(7)]])
+    v1, v1m_read, _, _, yls = measure.words(t, np.array([[1, 1, 0]]))
+    assert (v1[0], v1m_read[0], yls[0]) == (2 * ones - 7, v1m, 2 * ones - 7 - v1m)
+
+
 def test_words_need_ten_columns():
     with pytest.raises(MeasureError):
         measure.words(np.zeros((2, 6)), np.zeros((2, 3)))
@@ -227,6 +234,17 @@ def test_decision_errors_see_a_wrong_tap_in_either_direction():
     assert measure.decision_errors(u1, u2, t, s, 0.01) == 2
     t[0, 4], t[1, 2] = 1, 0
     assert measure.decision_errors(u1, u2, t, s, 0.01) == 0
+
+
+def test_decision_errors_see_a_wrong_stage_two_decision_either_way():
+    u1 = np.array([0.0, 0.0])
+    t = np.array([[1, 1, 1, 1, 0, 0, 0], [1, 1, 1, 1, 0, 0, 0]])
+    u2 = np.array([0.2, -0.2])
+    # s3 (75 mV) reads 0 at 200 mV, and s1 (-75 mV) reads 1 at -200 mV
+    s = np.array([[1, 1, 0], [1, 0, 0]])
+    assert measure.decision_errors(u1, u2, t, s, 0.02) == 2
+    s = np.array([[1, 1, 1], [0, 0, 0]])
+    assert measure.decision_errors(u1, u2, t, s, 0.02) == 0
 
 
 def test_decision_errors_margin_forgives_near_calls():

@@ -1,0 +1,139 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tacit_mash import measure
+from test_measure import ideal_loop
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import conversion  # noqa: E402
+
+VDD = 1.2
+GRID = 0.1e-9
+PERIOD = conversion.PERIOD
+STROBE_HIGH = 5e-9
+
+
+def held_between(time, starts, values):
+    """A wave that takes values[n] from starts[n] on."""
+    index = np.searchsorted(starts, time, side="right") - 1
+    return np.where(index < 0, values[0], values[np.clip(index, 0, None)])
+
+
+def bench_run(vin, count, late_word=False, wrong_unit=None):
+    """Waves and events of an ideal modulator as the conversion deck saves them, strobes at 20.05 ns + n T."""
+    cycles = count + 6
+    u1, u2, t, s, y = ideal_loop(vin, cycles)
+    yls = measure.words(t, s)[4]
+    strobes = 20.05e-9 + PERIOD * np.arange(cycles)
+    time = np.arange(0, strobes[-1] + 2 * PERIOD, GRID)
+    waves = {"time": time}
+
+    # strobe and end of integration
+    phase = (time[:, None] - strobes[None, :])
+    waves["xdut.strobe"] = VDD * np.any((phase > 0) & (phase < STROBE_HIGH), axis=1)
+    waves["xdut.p2e"] = VDD * np.any((phase > -12e-9) & (phase < -1e-9), axis=1)
+
+    # outputs hold u[n] up to just after strobe n, and something else between the strobes
+    upset = np.any((phase > 0.1e-9) & (phase < 15e-9), axis=1)
+    for name, values, mode in (("xdut.u1", u1, 0.59), ("xdut.u2", u2, 0.61)):
+        differential = held_between(time, strobes - PERIOD + 15e-9, values) + 0.3 * upset
+        waves[f"{name}p"] = mode + differential / 2
+        waves[f"{name}n"] = mode - differential / 2
+
+    # summing nodes at 0.355 and 0.25 V when integration ends, lower elsewhere
+    ending = np.any((phase > -1.5e-9) & (phase < 0), axis=1)
+    for stage, level in ((1, 0.355), (2, 0.25)):
+        waves[f"xdut.xint{stage}.xp"] = np.where(ending, level, 0.15)
+        waves[f"xdut.xint{stage}.xn"] = np.where(ending, level, 0.15)
+
+    # decisions latched 1 ns after their strobe
+    latched = strobes + 1e-9
+    for column in range(7):
+        waves[f"t{column + 1}"] = VDD * held_between(time, latched, t[:, column])
+    for column in range(3):
+        waves[f"s{column + 1}"] = VDD * held_between(time, latched, s[:, column])
+
+    # unit selections from the pointer at 0, 2 ns after each strobe
+    k = (y + 9) // 2
+    pointer, first, second = 0, [], []
+    for count_now in k:
+        first.append(measure.units_for(count_now, pointer))
+        second.append(measure.units_for(count_now, 0))
+        pointer = (pointer + count_now) % measure.UNITS
+    first, second = np.array(first), np.array(second)
+    if wrong_unit is not None:
+        first[wrong_unit, 0] ^= 1
+    for unit in range(9):
+        waves[f"xdut.sa{unit}"] = VDD * held_between(time, strobes + 2e-9, first[:, unit])
+        waves[f"xdut.sb{unit}"] = VDD * held_between(time, strobes + 2e-9, second[:, unit])
+
+    # 1 mA out of vdd, 10 uA into ibias at 0.5 V, nothing from the other sources
+    for source, node in conversion.SUPPLIES:
+        waves[node] = np.full(time.size, VDD if node == "vdd" else 0.6)
+        waves[f"i({source})"] = np.full(time.size, -1e-3 if source == "vdd" else 0.0)
+    waves["ibias"] = np.full(time.size, 0.5)
+
+    # combiner word after each strobe, two's complement on five bits
+    word = y + yls - 2 * np.concatenate([[0], yls[:-1]]) + np.concatenate([[0, 0], yls[:-2]])
+    changes = strobes + 0.85 * PERIOD + (PERIOD if late_word else 0)
+    events = {f"d_y{bit}": (np.concatenate([[0.0], changes]), np.concatenate([[0], (word >> bit) & 1]))
+              for bit in range(5)}
+    return waves, events
+
+
+@pytest.mark.parametrize("vin", [-0.28, 0.23])
+def test_figures_of_an_ideal_loop(vin):
+    waves, events = bench_run(vin, 256)
+    values = conversion.figures(waves, events, vin, VDD, 256)
+    assert values["word_mismatches"] == 0
+    assert values["loop_residual"] < 1e-9
+    assert values["decision_errors"] == 0
+    assert values["select_errors"] == 0
+    assert values["error_pct"] < 0.1
+    assert values["power_mw"] == pytest.approx(1.205, abs=1e-6)
+    assert values["u1_cm_min_v"] == pytest.approx(0.59) and values["u2_cm_max_v"] == pytest.approx(0.61)
+    assert values["sum1_cm_min_v"] == pytest.approx(0.355) and values["sum2_cm_max_v"] == pytest.approx(0.25)
+
+
+def test_figures_read_negative_words():
+    waves, events = bench_run(-0.28, 256)
+    values = conversion.figures(waves, events, -0.28, VDD, 256)
+    assert values["average_word"] == pytest.approx(-0.28 / measure.LSB, abs=0.05)
+
+
+def test_figures_see_a_word_one_cycle_late():
+    waves, events = bench_run(0.05, 16, late_word=True)
+    assert conversion.figures(waves, events, 0.05, VDD, 16)["word_mismatches"] > 0
+
+
+def test_figures_see_one_wrong_unit():
+    waves, events = bench_run(0.05, 16, wrong_unit=9)
+    assert conversion.figures(waves, events, 0.05, VDD, 16)["select_errors"] == 1
+
+
+def test_figures_short_window_prints_no_dc_error():
+    waves, events = bench_run(0.05, 16)
+    values = conversion.figures(waves, events, 0.05, VDD, 16)
+    assert "error_pct" not in values and values["word_mismatches"] == 0
+
+
+def test_figures_fail_without_enough_strobes():
+    waves, events = bench_run(0.05, 16)
+    with pytest.raises(SystemExit):
+        conversion.figures(waves, events, 0.05, VDD, 40)
+
+
+def test_figures_fail_without_a_saved_node():
+    waves, events = bench_run(0.05, 16)
+    del waves["xdut.p2e"]
+    with pytest.raises(KeyError):
+        conversion.figures(waves, events, 0.05, VDD, 16)
+
+
+def test_nodeset_lines_carry_every_node():
+    lines = conversion.nodeset_lines({"a": 0.5, "xdut.b": 1.2, "c": 3e-9})
+    assert lines.count(".nodeset") == 1
+    assert "v(xdut.b)=1.2" in lines and "v(c)=3e-09" in lines
