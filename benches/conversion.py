@@ -1,10 +1,11 @@
 """Whole modulator in transistors at one DC input, combiner co-simulated, for signoff's conversion bench.
 
---window N measures N cycles after the 16 settling cycles instead of 256; the loop_check bench uses 32, enough to
-judge the loop residual, the decisions and the unit selections, and prints no DC error, which needs the full window.
-Each run first finds its operating point with the sparse solver, from the committed tt point in
-benches/conversion.nodeset, and writes it to nodeset.inc in its folder; the transient then starts from there with
-KLU. `make nodeset` makes the committed point anew from a tt run.
+--window N measures N cycles after the 16 settling cycles instead of 256, and --corner-window N does so at every
+corner but tt. A DC error is printed for windows of 64 cycles or more; the loop_check bench uses 32, enough to judge
+the loop residual, the decisions and the unit selections.
+Each run first finds its operating point from the committed tt point in benches/conversion.nodeset and writes it to
+nodeset.inc in its folder, and the transient starts from there. `make nodeset` makes the committed point anew from a
+tt run.
 """
 
 import argparse
@@ -26,6 +27,7 @@ from tacit_mash import measure  # noqa: E402
 PERIOD = 25e-9          # mode A, fs = 40 MHz
 SETTLING = 16
 RELEASE = 1.25 * PERIOD  # rst_n rises in p1 of the second cycle
+SHORTEST_AVERAGE = 64   # cycles of the shortest window whose sinc2 average is printed
 MARGIN = 0.02           # volts of u beyond a threshold before a decision counts as wrong
 SUMMING_ONE = 0.355     # vcmi + 0.3 x (9 - 8) / 17
 SUMMING_TWO = 0.25      # vcmi - 0.3 x (16 - 9) / 25
@@ -79,7 +81,8 @@ acomb [d_rst d_clk d_s3 d_s2 d_s1 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] [d_y4 d_y3
 * the bridges' inputs move more than XSPICE's per-iteration limit (25 % or 0.1 V) at every comparator edge, and
 * the limit then flags non-convergence without naming a node until the step is too small (tt, 0.23 V, 477 ns)
 .option convstep=1000 convabsstep=1000
-{solver}
+* KLU would save about 8 % a cycle, but stopped the tt run at 0.23 V with a step too small at 227 ns on the
+* bias block's static mode_a node, where the sparse solver went through
 {nodeset}
 * steps of up to 1 ns jumped over the clock generator's delayed edges, whose small nodes carry too little charge for
 * the truncation error to see, and the run then stopped with a step too small (tt, at 557 ns); with 0.25 ns the runs
@@ -177,7 +180,7 @@ def scaled_nodeset(vdd):
     return nodeset_lines({node: float(level) + (vdd - 1.2) * (float(level) > 1.0) for node, level in levels.items()})
 
 
-def write_deck(folder, name, vin, vdd, bias, cycles, solver, nodeset, analysis):
+def write_deck(folder, name, vin, vdd, bias, cycles, nodeset, analysis):
     presets = {f"xdut.{name}": value for name, value in bias.items()}
     presets |= {node: 0.6 for node in ("xdut.u1p", "xdut.u1n", "xdut.u2p", "xdut.u2n")}
     presets |= {f"xdut.xint1.{node}": SUMMING_ONE for node in ("xp", "xn", "tp", "tn")}
@@ -189,7 +192,7 @@ def write_deck(folder, name, vin, vdd, bias, cycles, solver, nodeset, analysis):
     text = DECK.format(purpose=name.removesuffix(".sp").replace("_", " "), vin=vin, header=os.environ["SIGNOFF_HEADER"],
                        netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd, half=vdd / 2, vinp=0.6 + vin / 2,
                        vinn=0.6 - vin / 2, period=PERIOD, high=PERIOD / 2 - 100e-12, release=RELEASE,
-                       release_end=RELEASE + 100e-12, solver=solver, nodeset=nodeset,
+                       release_end=RELEASE + 100e-12, nodeset=nodeset,
                        analysis=analysis.format(saved=saved, stop=cycles * PERIOD + PERIOD / 2, step=0.2e-9),
                        presets=" ".join(f"v({node})={level:.4f}" for node, level in presets.items()))
     (folder / name).write_text(text)
@@ -214,10 +217,10 @@ def simulate(folder, deck):
 def operating_point(folder, vin, vdd, bias):
     """Every node at the first instant of the transient, written to nodeset.inc for the run proper.
 
-    KLU finds no operating point from a cold start at tt, and the sparse solver none at ff_hot; the sparse solver
-    from the committed point, then KLU from this exact one, converge.
+    The operating point diverges from a cold start at ff_hot, and at some inputs at ss_cold and ss_hot, but
+    converges from the committed tt point.
     """
-    write_deck(folder, "operating_point.sp", vin, vdd, bias, 0, "", scaled_nodeset(vdd), OPERATING_POINT)
+    write_deck(folder, "operating_point.sp", vin, vdd, bias, 0, scaled_nodeset(vdd), OPERATING_POINT)
     simulate(folder, "operating_point.sp")
     try:
         start = measure.read_raw(folder / "operating_point.raw")
@@ -234,7 +237,6 @@ def figures(waves, events, vin, vdd, count):
     strobes = strobes[strobes < time[-1] - PERIOD]
     if strobes.size < count + 2:
         fail(f"{strobes.size} strobes, fewer than the {count + 2} needed")
-    full = count == measure.WINDOW
     window = strobes[-count:]
     held = window - 50e-12
     decided = window + 0.75 * PERIOD
@@ -273,9 +275,12 @@ def figures(waves, events, vin, vdd, count):
     sources = [(waves[node], -waves[f"i({source})"]) for source, node in SUPPLIES]
     sources.append((waves["ibias"], np.full(time.size, 10e-6)))
     values = {}
-    if full:
-        average = measure.sinc2_average(word)
+    if count >= SHORTEST_AVERAGE:
+        average = measure.sinc2_average(word, count)
         values = {"error_pct": measure.error_pct(average, vin), "average_word": average}
+    # what the shortest window would have read in this run, to show what a corner run's window costs
+    if count > SHORTEST_AVERAGE:
+        values[f"error_{SHORTEST_AVERAGE}_pct"] = measure.error_pct(measure.sinc2_average(word, SHORTEST_AVERAGE), vin)
     return values | {
         "power_mw": measure.average_power(time, sources, start, stop) * 1e3,
         "loop_residual": measure.loop_residual(u1, u2, y, vin),
@@ -290,8 +295,11 @@ def figures(waves, events, vin, vdd, count):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--window", type=int, default=measure.WINDOW, help="measured cycles after the settling ones")
+    parser.add_argument("--corner-window", type=int, help="measured cycles at every corner but tt")
     arguments = parser.parse_args()
     window = arguments.window
+    if arguments.corner_window and os.environ["SIGNOFF_CORNER"] != "tt":
+        window = arguments.corner_window
     if not 8 <= window <= measure.WINDOW:
         fail(f"a window of {window} cycles is outside 8 to {measure.WINDOW}")
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -299,7 +307,7 @@ def main():
     build_combiner(folder)
     bias = bias_lines(folder, vdd)
     operating_point(folder, vin, vdd, bias)
-    write_deck(folder, "conversion.sp", vin, vdd, bias, SETTLING + window, ".option klu", '.include "nodeset.inc"', RUN)
+    write_deck(folder, "conversion.sp", vin, vdd, bias, SETTLING + window, '.include "nodeset.inc"', RUN)
     seconds = simulate(folder, "conversion.sp")
     try:
         waves = {re.sub(r"^v\((.*)\)$", r"\1", name): wave for name, wave in measure.read_raw(folder / "conversion.raw").items()}

@@ -120,6 +120,21 @@ def test_figures_short_window_prints_no_dc_error():
     assert "error_pct" not in values and values["word_mismatches"] == 0
 
 
+def test_figures_average_a_corner_window_of_64():
+    waves, events = bench_run(0.23, 64)
+    values = conversion.figures(waves, events, 0.23, VDD, 64)
+    assert values["error_pct"] < 0.2 and "error_64_pct" not in values
+    assert values["average_word"] == pytest.approx(0.23 / measure.LSB, abs=0.1)
+
+
+def test_figures_of_256_cycles_also_print_the_64_cycle_error():
+    waves, events = bench_run(0.23, 256)
+    values = conversion.figures(waves, events, 0.23, VDD, 256)
+    shorter = conversion.figures(waves, events, 0.23, VDD, 64)
+    assert values["error_64_pct"] == pytest.approx(shorter["error_pct"])
+    assert values["error_64_pct"] != pytest.approx(values["error_pct"])
+
+
 def test_figures_fail_without_enough_strobes():
     waves, events = bench_run(0.05, 16)
     with pytest.raises(SystemExit):
