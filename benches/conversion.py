@@ -84,10 +84,10 @@ acomb [d_rst d_clk d_s3 d_s2 d_s1 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] [d_y4 d_y3
 * KLU would save about 8 % a cycle, but stopped the tt run at 0.23 V with a step too small at 227 ns on the
 * bias block's static mode_a node, where the sparse solver went through
 {nodeset}
-* steps of up to 1 ns jumped over the clock generator's delayed edges, whose small nodes carry too little charge for
-* the truncation error to see, and the run then stopped with a step too small (tt, at 557 ns); with 0.25 ns the runs
-* at tt still stopped at 1.63 us and 2.58 us, while the DWA rotated. 0.2 ns carried the 1.63 us case through, at 5 %
-* more Newton iterations a cycle. gmin of 1e-10 S did too, but the operating point at tt then failed for -0.28 V
+* with steps of up to 0.2 ns the tt run at 0.23 V took one 0.13 ns step across the strobe's rising edge at 2.40 us
+* and then stopped with a step too small (trouble named at the bias block's mode_a); 0.1 ns went through at the
+* same CPU per cycle, since the shorter steps need fewer Newton iterations. Gear was slower, and a tighter xtrtol
+* stopped the same run at 603 ns
 {analysis}
 .end
 """
@@ -193,7 +193,7 @@ def write_deck(folder, name, vin, vdd, bias, cycles, nodeset, analysis):
                        netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd, half=vdd / 2, vinp=0.6 + vin / 2,
                        vinn=0.6 - vin / 2, period=PERIOD, high=PERIOD / 2 - 100e-12, release=RELEASE,
                        release_end=RELEASE + 100e-12, nodeset=nodeset,
-                       analysis=analysis.format(saved=saved, stop=cycles * PERIOD + PERIOD / 2, step=0.2e-9),
+                       analysis=analysis.format(saved=saved, stop=cycles * PERIOD + PERIOD / 2, step=0.1e-9),
                        presets=" ".join(f"v({node})={level:.4f}" for node, level in presets.items()))
     (folder / name).write_text(text)
 

@@ -10,8 +10,15 @@ int1 settling: 0.36 V steps to and from the edge of the swing, mode A
 .param period=25n
 
 * the switched-capacitor cmfb leaves cmc with no dc path, so the operating point holds the integrators at
-* their common modes and cmc near the bias block's vbn; the idle cycles let the cmfb take over
-.ic v(u1p)=0.6 v(u1n)=0.6 v(xint1.xp)=0.355 v(xint1.xn)=0.355 v(xint1.tp)=0.355 v(xint1.tn)=0.355 v(xint1.cmc)=0.40
+* their common modes and cmc at vbn; the idle cycles let the cmfb take over. The levels come from a first
+* transient operating point in the control section, because a plain op ignores .ic and a second circuit
+* can't be solved in one deck. The bias lines drive only gates and capacitors, so that point is the bias
+* block's own. They go back as nodesets, which leave the bias block free to find the same solution, and
+* cmc is held with .ic, since it has no other dc path than rshunt to ground.
+.param preset_vbp=0.78 preset_vbpc=0.53 preset_vbnc=0.59 preset_vbn=0.39
+.nodeset v(vbp)={preset_vbp} v(vbpc)={preset_vbpc} v(vbnc)={preset_vbnc} v(vbn)={preset_vbn}
+.ic v(u1p)=0.6 v(u1n)=0.6 v(xint1.xp)=0.355 v(xint1.xn)=0.355 v(xint1.tp)=0.355 v(xint1.tn)=0.355
++ v(xint1.cmc)={preset_vbn}
 * source stepping at once, and 1 Tohm from every node to ground, which it needs at ss_cold
 .option gminsteps=0 rshunt=1e12
 * 1e-3 keeps each held u1 within about 0.1 % of a step, against a 0.5 % limit, at half the time points
@@ -93,35 +100,78 @@ rsa7 sa7_s sa7 50
 vsa8 sa8_s 0 0
 rsa8 sa8_s sa8 50
 
-.save v(u1p) v(u1n) v(strobe) v(vdd)
+.save v(u1p) v(u1n) v(p2e) v(vdd) v(vbp) v(vbpc) v(vbnc) v(vbn) v(xint1.cmc)
 
-* u1 held at the strobes that close each step, at the bench period and at eight times it
+* u1 held at the end of each integration (the fall of p2e), before the strobe, whose comparators draw
+* charge from it; at the bench period and at eight times it
 .control
+let vbp_level = 0
+let vbpc_level = 0
+let vbnc_level = 0
+let vbn_level = 0
+let step_a = 0
+let step_b = 0
+let settled_a = 0
+let settled_b = 0
+let preset_error_mv = 0
+
+* bias lines at this corner
+tran 10p 10p
+let vbp_level = v(vbp)[0]
+let vbpc_level = v(vbpc)[0]
+let vbnc_level = v(vbnc)[0]
+let vbn_level = v(vbn)[0]
+echo "bias lines (V): vbp $&vbp_level, vbpc $&vbpc_level, vbnc $&vbnc_level, vbn $&vbn_level"
+set level = "$&vbp_level"
+alterparam preset_vbp = $level
+set level = "$&vbpc_level"
+alterparam preset_vbpc = $level
+set level = "$&vbnc_level"
+alterparam preset_vbnc = $level
+set level = "$&vbn_level"
+alterparam preset_vbn = $level
+reset
+
+* bench period
 tran 20p 237.5n 0 0.5n
+let preset_error_mv = 1000*(abs(v(xint1.cmc)[0] - vbn_level) + abs(v(u1p)[0] - 0.6))
 let u1d = v(u1p) - v(u1n)
 let half = v(vdd)[0] / 2
-meas tran u_a find u1d when v(strobe)=$&half rise=1 from=147n
-meas tran u_b find u1d when v(strobe)=$&half rise=1 from=172n
-meas tran u_c find u1d when v(strobe)=$&half rise=1 from=197n
+meas tran u_a find u1d when v(p2e)=$&half fall=1 from=147n
+meas tran u_b find u1d when v(p2e)=$&half fall=1 from=172n
+meas tran u_c find u1d when v(p2e)=$&half fall=1 from=197n
+meas tran sample_fast_s when v(p2e)=$&half fall=1 from=147n
 let step_a = u_b - u_a
 let step_b = u_c - u_b
+
+* eight times the period, the settled reference
 alterparam period=200n
 reset
 tran 100p 1.9u 0 2n
+let preset_error_mv = preset_error_mv + 1000*(abs(v(xint1.cmc)[0] - vbn_level) + abs(v(u1p)[0] - 0.6))
 let u1d = v(u1p) - v(u1n)
 let half = v(vdd)[0] / 2
-meas tran u_a find u1d when v(strobe)=$&half rise=1 from=1197n
-meas tran u_b find u1d when v(strobe)=$&half rise=1 from=1397n
-meas tran u_c find u1d when v(strobe)=$&half rise=1 from=1597n
+meas tran u_a find u1d when v(p2e)=$&half fall=1 from=1197n
+meas tran u_b find u1d when v(p2e)=$&half fall=1 from=1397n
+meas tran u_c find u1d when v(p2e)=$&half fall=1 from=1597n
+meas tran sample_slow_s when v(p2e)=$&half fall=1 from=1197n
 let settled_a = u_b - u_a
 let settled_b = u_c - u_b
-let error_pct = 100 * abs(tran1.step_a - settled_a) / abs(settled_a)
-print error_pct
-let error_pct = 100 * abs(tran1.step_b - settled_b) / abs(settled_b)
-print error_pct
-let step_v = tran1.step_a
-print step_v
-let step_v = tran1.step_b
-print step_v
+
+* a failed operating point falls back to a transient one without the presets, and the run then means
+* nothing, so no figure is printed
+echo "presets held within $&preset_error_mv mV"
+if preset_error_mv < 1
+  let error_pct = 100 * abs(step_a - settled_a) / abs(settled_a)
+  print error_pct
+  let error_pct = 100 * abs(step_b - settled_b) / abs(settled_b)
+  print error_pct
+  let step_v = step_a
+  print step_v
+  let step_v = step_b
+  print step_v
+else
+  echo "the operating point lost its presets; no settling figure"
+end
 .endc
 .end

@@ -1,7 +1,5 @@
 switch on-resistance
 
-.csparam supply={vdd}
-
 .include ../cells/bootswitch.spice
 
 vsupply vdd 0 {vdd}
@@ -45,7 +43,7 @@ i4 d4 0 10u
 
 .control
 save a b on onb s1 d1 s2 d2 s3 d3 s4 d4 d5
-+ xdut.gate xdut.top xdut.bottom xdut.pass xdut.guard
++ xdut.top xdut.bottom
 
 * bootstrapped switch from 0.3 to 0.9 v, 10 ua stepped through it
 let level = 0.3
@@ -78,32 +76,8 @@ print ron_plain_ohm
 let ron_plain_ohm = (v(d5)[last] - v(s3)[last]) / 10u
 print ron_plain_ohm
 
-* worst voltage across each gate oxide and the bootstrap capacitor over the 0.9 v cycle
-let vdd_node = 0 * time + supply
-let gate_oxide_v = vecmax(abs(v(xdut.gate) - v(a)))
-print gate_oxide_v
-let gate_oxide_v = vecmax(abs(v(xdut.gate) - v(b)))
-print gate_oxide_v
-let gate_oxide_v = vecmax(abs(v(xdut.gate) - v(xdut.top)))
-print gate_oxide_v
-let gate_oxide_v = vecmax(abs(v(xdut.gate) - vdd_node))
-print gate_oxide_v
-let gate_oxide_v = vecmax(abs(v(xdut.pass) - v(xdut.gate)))
-print gate_oxide_v
-let gate_oxide_v = vecmax(abs(v(xdut.pass) - v(xdut.top)))
-print gate_oxide_v
-let gate_oxide_v = vecmax(abs(v(xdut.gate) - v(xdut.bottom)))
-print gate_oxide_v
-let gate_oxide_v = vecmax(abs(v(on) - v(xdut.pass)))
-print gate_oxide_v
-let gate_oxide_v = vecmax(abs(v(on) - v(xdut.bottom)))
-print gate_oxide_v
-let gate_oxide_v = vecmax(abs(v(xdut.guard) - vdd_node))
-print gate_oxide_v
-let gate_oxide_v = vecmax(abs(v(onb) - v(xdut.bottom)))
-print gate_oxide_v
-let gate_oxide_v = vecmax(abs(v(onb) - v(xdut.guard)))
-print gate_oxide_v
+* worst voltage across the bootstrap capacitor over the 0.9 v cycle; the gate oxides are judged by
+* the oxide bench, on the clock generator's own edges
 let cboot_v = vecmax(abs(v(xdut.top) - v(xdut.bottom)))
 print cboot_v
 .endc
