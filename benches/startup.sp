@@ -12,10 +12,12 @@ start-up: supply and references ramp together with the clock running, whole modu
 .param period=25n ramp=200n
 
 * the limit is 20 mV, so the default relative tolerance serves and halves the time points; the trapezoidal
-* rule takes 30 % fewer Newton iterations than gear in the whole modulator; the step is held to 0.25 ns so that it
-* does not jump over the clock generator's delayed edges (the conversion bench needed 0.2 ns; this deck ran through
-* at every corner with 0.25 ns)
-.option reltol=1e-3 method=trap
+* rule takes 30 % fewer Newton iterations than gear in the whole modulator
+* The step is held to 0.1 ns, as in the conversion deck, and 1 Tohm from every node to ground keeps floating nodes
+* defined. 0.25 ns stopped with a step too small just after a strobe at ff_hot_wcs (gear as well), and 0.2 ns at tt,
+* both named at the bias block's static mode_a node; the conversion run that stopped that way went through at 0.1 ns.
+* KLU is left out because it moved the tt figures by up to 2.3 mV against the default solver (0.25 ns steps).
+.option reltol=1e-3 method=trap rshunt=1e12
 
 xdut vinp vinn refp refn vcm ibias clk mode_b rst_n t1 t2 t3 t4 t5 t6 t7 s1 s2 s3 dclk vdd 0 tacit_mash
 xlt1 t1 0 cparasitic c=10f
@@ -49,20 +51,44 @@ rmode mode_s mode_b 50
 vrst rst_s 0 pwl(0 0 {ramp+100n} 0 {ramp+100.1n} {vdd})
 rrst rst_s rst_n 50
 
-.save v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n)
-.tran 100p 2.2u 0 0.25n
+.csparam supply={vdd} period={period} finish={ramp+2u}
 
-* common modes over the last cycle before 2 us after the ramp, 2.175 to 2.2 us (ramp + 2 us - period to
-* ramp + 2 us); measured in the control section, because a par() measure makes a B source that .save drops
+.save v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.strobe) v(xdut.p1e)
+.tran 100p 2.2u 0 0.1n
+
+* common modes at their instants of use, last four cycles before ramp + 2 us
+* The comparators and stage two read U1 and U2 as the strobe starts to rise, so they are taken at 10 % of the
+* supply, before the kickback. int2's top plates open on p1e, so its sample of U1 is taken where p1e falls.
+* The measures sit in the control section because a par() measure makes a B source that .save drops.
 .control
 run
 let cm1v = (v(xdut.u1p) + v(xdut.u1n)) / 2
 let cm2v = (v(xdut.u2p) + v(xdut.u2n)) / 2
-meas tran cm1 avg cm1v from=2.175u to=2.2u
-meas tran cm2 avg cm2v from=2.175u to=2.2u
-let cm_error_mv = 1000 * abs(cm1 - 0.6)
-print cm_error_mv
-let cm_error_mv = 1000 * abs(cm2 - 0.6)
-print cm_error_mv
+let low = supply / 10
+let half = supply / 2
+let start = finish - 4.25 * period
+
+foreach edge 1 2 3 4
+  meas tran cm1_strobe_$edge find cm1v when v(xdut.strobe)=$&low rise=$edge td=$&start
+  meas tran cm2_strobe_$edge find cm2v when v(xdut.strobe)=$&low rise=$edge td=$&start
+  meas tran cm1_p1_$edge find cm1v when v(xdut.p1e)=$&half fall=$edge td=$&start
+  meas tran cm2_p1_$edge find cm2v when v(xdut.p1e)=$&half fall=$edge td=$&start
+end
+
+* worst of the four cycles
+* Each step starts with unlet, so that a failed measure leaves the figure out rather than repeating an old value.
+foreach name cm1_strobe cm2_strobe cm1_p1 cm2_p1
+  unlet one two three four early late {$name}_mv cm_error_mv
+  let one = abs({$name}_1 - 0.6)
+  let two = abs({$name}_2 - 0.6)
+  let three = abs({$name}_3 - 0.6)
+  let four = abs({$name}_4 - 0.6)
+  let early = (one + two + abs(one - two)) / 2
+  let late = (three + four + abs(three - four)) / 2
+  let {$name}_mv = 500 * (early + late + abs(early - late))
+  let cm_error_mv = {$name}_mv
+  print {$name}_mv
+  print cm_error_mv
+end
 .endc
 .end
