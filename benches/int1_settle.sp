@@ -133,7 +133,9 @@ alterparam preset_vbn = $level
 reset
 
 * bench period
-tran 20p 237.5n 0 0.5n
+* steps of at most 0.1 ns and 0.5 ns: with 0.5 ns and 2 ns one mismatch sample stopped with a step too small
+* while the comparators resolved (tt, sample 11)
+tran 20p 237.5n 0 0.1n
 let preset_error_mv = 1000*(abs(v(xint1.cmc)[0] - vbn_level) + abs(v(u1p)[0] - 0.6))
 let u1d = v(u1p) - v(u1n)
 let half = v(vdd)[0] / 2
@@ -147,7 +149,7 @@ let step_b = u_c - u_b
 * eight times the period, the settled reference
 alterparam period=200n
 reset
-tran 100p 1.9u 0 2n
+tran 100p 1.9u 0 0.5n
 let preset_error_mv = preset_error_mv + 1000*(abs(v(xint1.cmc)[0] - vbn_level) + abs(v(u1p)[0] - 0.6))
 let u1d = v(u1p) - v(u1n)
 let half = v(vdd)[0] / 2
