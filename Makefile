@@ -36,7 +36,8 @@ CROSSED_BENCHES := ota_dc ota_loop int1_settle switch_ron oxide comp_delay comp_
 
 crossed:
 	-for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
-	  signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 --out build/crossed/$$bench.$$corner; \
+	  at=; [ $$bench = comp_offset ] && at="--at threshold=0,0.225"; \
+	  signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 $$at --out build/crossed/$$bench.$$corner; \
 	done; done
 
 pytest: setup

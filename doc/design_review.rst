@@ -30,8 +30,8 @@ still open, the reason is given and the item stands in ``signoff/pending``.
      - A PMOS pair at a 0.6 V virtual ground needs 1.31 V of supply at ss_cold.
      - high
      - Top plates and OTA inputs sit near vcmi (tap 1 of the ladder, 0.3375 V); the outputs stay at vcm.
-     - Row ``ota_headroom`` (bench ``ota_dc``) at ss_cold and ff_hot; ``ota_pm``, ``ota_cm_pm`` and
-       ``startup`` at every corner.
+     - Row ``ota_headroom`` (bench ``ota_dc``) at every corner in both modes, pending (F3, V3);
+       ``ota_pm``, ``ota_cm_pm`` and ``startup`` at every corner.
    * - R3
      - Mid-rail transmission gates are off at ss_cold; long gates sized for Cs1 cost 1 to 1.4 mW of
        drive.
@@ -52,8 +52,9 @@ still open, the reason is given and the item stands in ``signoff/pending``.
      - medium
      - A budget of +-0.2 V per side with 50 dB of gain over it at ss_cold, a 0.36 V settling step from
        the edge of the swing, and the DC input moved to -0.28 V.
-     - Rows ``ota_gain_swing`` (bench ``ota_dc``, ss_cold) and ``settle_int1`` (two 0.36 V steps, one
-       ending at the edge). The model's U1 and U2 histograms are open with the model.
+     - Rows ``ota_gain_swing`` (bench ``ota_dc``, ss_cold), ``ota_gain_swing_corners`` (every corner,
+       pending, V3) and ``settle_int1`` (two 0.36 V steps, one ending at the edge). The model's U1 and U2
+       histograms are open with the model.
    * - R6
      - OTA2 in its hold phase has a feedback factor near 0.9 and a light load, so its phase margin falls
        to 31 to 56 degrees.
@@ -71,13 +72,11 @@ still open, the reason is given and the item stands in ``signoff/pending``.
        twelve cannot finish within CI's two hours on eight cores, let alone its 90 minutes.
      - high (was medium)
      - 16 settling cycles, CPU seconds per cycle measured and recorded, no planted fault judged by the
-       conversion bench at every corner. Beyond the plan: the 272-cycle run is made at tt only; a
-       48-cycle ``loop_check`` run (16 settling, 32 measured) at every corner stands in for the loop,
-       decision and selection checks, and the planted faults rerun that short run at tt.
-     - ``cpu_s_per_cycle`` printed by every conversion and loop_check run (15.2 to 16.5 s in CI at tt,
-       ss_cold and ss_hot), recorded in the README with the CI wall time (5,358 s on eight cores, with the
-       conversion at tt only). Still open: ``dc_corners`` is not run at ss_cold, ss_hot and ff_hot and
-       stands in ``signoff/pending``; with the corners in, CI would need about 14 hours of CPU.
+       conversion bench at every corner. Beyond the plan (V9): one ngspice thread per run, the operating
+       point from a committed point, and 64 measured cycles at the corners other than tt, whose sinc2
+       average was shown to move by at most 0.06 % of the span against the 256-cycle one.
+     - ``cpu_s_per_cycle`` printed by every conversion run, recorded in the README with the CI wall time;
+       ``dc_corners`` runs at every corner.
    * - C1
      - With every DAC unit resting at refn in p1 and the sampling capacitors' bottom plates returning to
        vcm in p2, each cycle adds 9 Cu x 0.3 V of common-mode charge to the summing node; it settles at
@@ -87,17 +86,17 @@ still open, the reason is given and the item stands in ``signoff/pending``.
      - In p2 the sampling capacitors' bottom plates go to refn through plain NMOS switches. The summing
        nodes then sit at vcmi + 0.3 x (9 - 8)/17 = 0.355 V in stage one and vcmi - 0.3 x 7/25 = 0.25 V
        in stage two, and the OTA is designed for an input common mode of 0.2 to 0.5 V.
-     - ``ota_headroom`` at input common modes of 0.25 and 0.5 V; ``startup`` and the conversion runs,
-       which run for hundreds of cycles.
+     - ``ota_headroom`` at input common modes of 0.2 to 0.5 V; ``startup`` and the conversion runs, which
+       print the summing nodes' common modes at the end of integration (0.35 V in stage one, 0.27 to
+       0.30 V in stage two).
    * - C2
      - A stage two that is dead only at a slow or fast corner passes every row, because
        ``loop_residual`` was held at tt alone; the circuit is then a first-order modulator.
      - high
-     - ``loop_residual`` is held at every corner. The suggested source, the runs that ``dc_corners``
-       makes, does not exist in CI (R8), so a 48-cycle run at every corner supplies it.
+     - ``loop_residual`` is held at every corner, from the runs that ``dc_corners`` makes.
      - Rows ``loop_residual`` (tt, three inputs, 256 cycles) and ``loop_residual_corners`` (every corner,
-       one input, 32 cycles); ``loop_residual_tt`` keeps the planted fault ``int2_samples_in_p2`` to one
-       short run. ss_cold and ff_hot do not run yet (pending).
+       three inputs); ``loop_residual_tt`` keeps the planted fault ``int2_samples_in_p2`` to one short
+       48-cycle run at tt.
    * - C3
      - A DWA pointer that never advances changes no DC figure, since the conversion bench has equal
        units.
@@ -188,13 +187,101 @@ project's own benches that the plan did not foresee (F7). Each is listed with th
      - The whole-circuit transient stopped with "timestep too small; cause unrecorded" at instants that
        depend on the run (benches ``conversion`` and ``loop_check`` in ``.ci/run`` and in trials: tt at
        557 ns, 1.63 us and 2.58 us, ff_hot at 380 ns, ss_cold at 454 and 466 ns),
-       with gear as with the trapezoidal rule. One cause was found: a step of up to 1 ns jumped over the
-       clock generator's delayed edges, whose small nodes carry less charge than ``chgtol``. The later
-       stops name no node and their cause is not found. The plan sets no step and budgets no robustness
-       run; the first-cut bench's 1 ns maximum step was the project's own choice.
+       with gear as with the trapezoidal rule. The first analysis blamed 1 ns steps jumping over the
+       clock generator's delayed edges, and was wrong. The stops that named no node were XSPICE's
+       limiting of the combiner bridges' inputs (V1). Once that was off, the tt run at 0.23 V stopped at
+       2.40 us, one 0.13 ns step after the strobe's rising edge, with the trouble named at the bias
+       block's static ``mode_a`` node; the start-up deck stopped the same way at tt.
      - high
-     - A maximum step of 0.2 ns in the conversion deck, which carried a failing case through (gmin of
-       1e-10 S did too, but broke the operating point at tt). ss_cold's 48-cycle run now runs through,
-       but the tt run at 0.23 V stopped at 477 ns, so the stops are not cured; the cause is open.
-     - Every conversion and loop_check run; ``dc_tt`` and the other tt rows of the conversion bench,
-       pending.
+     - ``convstep`` and ``convabsstep`` off the bridges (V1), and a maximum step of 0.1 ns in the
+       conversion and start-up decks, which carried that run through at the same CPU per cycle as 0.2 ns.
+     - Every conversion run at every corner and input.
+
+Review of the first cut
+-----------------------
+
+The first whole-circuit cut was read again as netlists and waveforms, its block benches were rerun at the
+corners they skipped, and the whole circuit was run for 8 to 80 cycles at every corner. The findings
+(V1 to V9) and what covers each now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The tt run at 0.23 V stopped at 477 ns with "timestep too small; cause unrecorded". XSPICE limits
+       how far a code model's input may move in one Newton iteration, and the combiner's bridges see a
+       full logic swing at every comparator edge.
+     - high
+     - ``.option convstep=1000 convabsstep=1000`` in the conversion deck.
+     - Every ``conversion`` run at every corner and input, which must run to its end.
+   * - V2
+     - The operating point of the whole modulator diverges to NaN at ff_hot, and at ss_cold for -0.28 V
+       and ss_hot for 0.23 V.
+     - high
+     - Each run first finds its operating point from the committed tt point
+       (``benches/conversion.nodeset``, made by ``make nodeset``), with the nodes above 1 V moved with
+       the supply, and starts its transient from that point.
+     - The ``conversion`` runs at ff_hot, ss_cold and ss_hot.
+   * - V3
+     - ``ota_gain_swing`` was held at ss_cold alone, where it is met, while tt, ss_hot and ff_hot miss;
+       ``ota_headroom`` left out ss_hot, its worst corner, and named the wrong devices.
+     - high
+     - The rows are judged at every corner and in both modes, at the common modes that the conversion
+       runs reach, and the bench prints the device and point that set each worst figure.
+     - Rows ``ota_gain_swing_corners`` and ``ota_headroom`` (bench ``ota_dc``), pending for the circuit
+       work that follows; ``ota_gain_swing`` keeps gating at ss_cold, where it was met.
+   * - V4
+     - The four-input StrongARM's thresholds scale with the difference between U1's common mode and the
+       taps', and the strobe pulls U1's common mode down 120 mV, so outer comparators err outward.
+     - high
+     - Open: a comparator whose thresholds do not depend on the common mode is the next circuit work.
+     - Rows ``decisions`` and ``decisions_corners``, pending with their counts per corner.
+   * - V5
+     - The common-mode loop crosses unity at 22 to 32 MHz, slower than the charge that Cs2 and the
+       comparators move each cycle.
+     - medium
+     - Open for the circuit work. The conversion runs now print the output common modes at the strobe and
+       the OTA input common modes at the end of integration (``u1_cm_min_v`` to ``sum2_cm_max_v``).
+     - Row ``startup``, pending; common-mode rows come with the fix.
+   * - V6
+     - ``int1_settle`` failed at ff_hot only through its fixed CMFB preset, and sampled U1 at the strobe;
+       ``startup`` averaged the common mode over a whole cycle.
+     - medium
+     - ``int1_settle`` takes its presets from the bias block's operating point at each corner and samples
+       at the fall of p2e; ``startup`` takes the common modes just before the strobe and at the end of p1.
+     - Rows ``settle_int1`` (met at every corner, 0.265 % worst at ss_hot) and ``startup`` (pending,
+       35 to 75 mV at the end of p1).
+   * - V7
+     - The bootstrapped switch puts 1.355 V across a gate oxide at ff_hot, above the 1.32 V supply maximum.
+     - medium
+     - Open for the circuit work.
+     - Row ``switch_oxide`` (bench ``oxide``, every corner), pending: 1.384 V at ff_hot.
+   * - V8
+     - A wrong stage-two decision, V1m taken from comparators 3, 5 and 7, and the word weighting, sampling
+       instants and power signs of the conversion bench passed every test.
+     - medium
+     - Tests that fail on each: ``tests/test_measure.py`` (stage-two decisions, V1m for all eight
+       thermometer codes) and ``tests/test_conversion.py`` (the bench's figures from an ideal loop's
+       waveforms, with a late word, a wrong unit, missing nodes and short records).
+     - pytest in ``.ci/run``.
+   * - V9
+     - Twelve 272-cycle runs at 12 to 16 s of CPU per cycle need about 14 hours of CPU.
+     - high
+     - One ngspice thread per run (ngspice's OpenMP default of two had put 16 threads on eight cores),
+       the operating point from a committed point, and 64 measured cycles at the corners other than tt.
+       KLU was tried and dropped (design failure note "Operating point at ff_hot and with KLU").
+     - ``cpu_s_per_cycle`` of every conversion run and the CI wall time, recorded in the README.
+
+Two levers of V9 did not hold in 272-cycle runs. KLU stopped the tt run at 0.23 V at 227 ns with a step too
+small, where the sparse solver went on, and the 0.2 ns step that carried the 80-cycle runs through stopped
+the same run at 2.40 us, one step after a strobe; 0.1 ns carried it through at the same CPU per cycle (design
+failures, "Operating point at ff_hot and with KLU" and "Step too small at the strobe"). The 12 to 16 s of CPU
+per cycle that V9 started from were inflated by ngspice's default of two OpenMP threads per run, eight runs
+then sharing eight cores (design failures, "Two threads per run"). C1's stage-two summing node is measured at
+0.27 V (tt) to 0.30 V (ss_hot) at the end of integration, against the 0.25 V it predicts.

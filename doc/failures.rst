@@ -27,26 +27,55 @@ Simulation time
    PSP transistors costs about 12 us per evaluation; the trapezoidal rule is now used and followed gear's U1
    within 0.1 mV for nine cycles. A relative tolerance of 2e-3 or 3e-3, or ``chgtol=1e-13``, stopped the run
    or moved U1 by 0.1 V within two cycles, and was dropped. With eight runs sharing the machine an iteration
-   takes up to 33 ms, so a 272-cycle run takes one to two hours and CI makes it at tt only (design review
-   R8, F2).
+   took up to 33 ms, so a 272-cycle run took one to two hours (design review R8, F2).
+
+Two threads per run
+   ngspice evaluates devices on two OpenMP threads unless told otherwise, and the conversion decks did not
+   say, so eight runs in CI put 16 threads on eight cores; an operating point at tt took 53 s of CPU in 28 s
+   (``time``, tt, 0.23 V). Fix: ``set num_threads=1`` in every conversion deck. Together with the changes
+   above, a 48-cycle tt run then took 4.7 s of CPU per cycle with the machine otherwise quiet, against
+   12.6 s before (KLU, commit 1ab51aa); the shares of the thread count and of the solver were not measured
+   apart. With eight to twelve runs sharing the machine a cycle takes 8 to 11 s, so the corners other than
+   tt measure 64 cycles instead of 256 (design review V9).
 
 Step too small in the whole-circuit runs
    The conversion runs stopped with "timestep too small; cause unrecorded" at instants that moved with
-   the settings: tt at 557 ns (vin 0.05) and 507 ns (vin 0.23), ff_hot at 380 ns, and with gear at 456 ns
-   (bench ``conversion``, CI trial). Before the stop at 557 ns, read with every node saved, the last
-   accepted step was 0.8 ns long and carried a delayed edge of the clock generator (``p2lateb`` from 0.06
-   to 0.73 V, the strobe one-shot from 1.2 to 0.62 V): those nodes hold a few fF, less charge than
-   ``chgtol``, so the truncation error did not see them. The same run without the combiner's bridges ran
-   through; with the bridges, ``irreversible=0`` on the co-simulation stopped at the same instant.
-   ``chgtol`` of 1e-15 or 1e-16 also ran through but took 1.4 to 2.2 times the iterations. A maximum step
-   of 0.25 ns carried the 557 ns case through at the same 1,000 iterations a cycle, but the CI runs at tt
-   then stopped at 1.627 us (vin 0.05) and 2.577 us (vin 0.23), while the DWA's outputs were switching,
-   and ss_cold at 454 ns. On the 1.627 us case, 0.2 ns alone and gmin raised from 1e-12 to 1e-10 S alone
-   each ran through to 1.75 us, and gear stopped at 1.30 us after 150,000 iterations. With 1e-10 S the
-   operating point at tt for -0.28 V then failed, so it was dropped. Fix, in part: a maximum step of 0.2 ns
-   in the conversion deck, with which ss_cold's 48-cycle run goes through; the start-up deck, which ran
-   through at every corner, keeps 0.25 ns. Still open: the tt run at 0.23 V then stopped at 477 ns. The
-   cause inside ngspice is not found, since the stops name no node.
+   the settings: tt at 557 ns (vin 0.05), 507 and 477 ns (vin 0.23), 1.627 and 2.577 us, ff_hot at 380 ns,
+   ss_cold at 454 ns (bench ``conversion``, trials and ``.ci/run``). The cause is XSPICE's limiting of
+   code-model inputs: ngspice refuses a Newton iteration in which an input of a code model moves by more
+   than 25 % or 0.1 V, and every comparator edge moves the combiner's ``adc_bridge`` inputs by a full
+   swing, so the limit flags non-convergence without naming a node until the step falls below its minimum.
+   The tt run at 0.23 V stopped at the same instant with the combiner removed and its bridges kept, and ran
+   through with the limiting off. Fix: ``.option convstep=1000 convabsstep=1000`` in the conversion deck.
+   The first analysis was wrong: it blamed 1 ns steps jumping over the clock generator's delayed edges,
+   and a maximum step of 0.2 ns moved the stops but did not remove them.
+
+Step too small at the strobe
+   With the bridges' limiting off, the 272-cycle tt run at 0.23 V still stopped at 2.40 us, with the sparse
+   solver as with KLU (at 227 ns), and the start-up deck stopped at 2.03 us at tt. In each case the last
+   accepted step (0.13 ns) crossed the strobe's rising edge while the ten latches regenerated, and ngspice
+   then cut the step to 2.5e-22 s without converging. Every such stop, in three decks and at several
+   corners, named the bias block's ``mode_a``, a static node a few fF from vdd through an on PMOS, so the
+   name is probably where the convergence test first failed rather than the cause. A tighter truncation
+   error (``xtrtol`` 3) stopped the same run at 603 ns, and gear ran about 1.4 times slower. Fix: a maximum
+   step of 0.1 ns in the conversion and start-up decks, which carried the run through at the same CPU per
+   cycle as 0.2 ns, because the shorter steps take fewer Newton iterations and are rejected less often
+   (bench ``conversion``, tt, 0.23 V, 98 cycles). ``int1_settle`` stopped the same way at 53 ns in one of
+   its 20 mismatch samples with 0.5 ns steps (CI run of commit 700c054) and now takes 0.1 ns in its
+   25 ns run and 0.5 ns in its 200 ns reference run; its reference still stops at the crossed corner
+   ff_hot_wcs (``doc/corners.rst``).
+
+Operating point at ff_hot and with KLU
+   With the sparse solver the operating point of the whole modulator diverged to NaN at ff_hot from a cold
+   start, and also at ss_cold for -0.28 V and at ss_hot for 0.23 V. With KLU it failed at tt as well
+   (source stepping failed, then the transient operating point stopped with a step too small; bench
+   ``loop_check``, tt, 0.23 V). Fix: each conversion run first finds its operating point from
+   ``benches/conversion.nodeset``, the tt operating point written by ``make nodeset``, with the nodes above
+   1 V moved with the supply, and writes it to its own ``nodeset.inc``; the transient starts from there.
+   KLU from that exact point converged at once and took about 8 % less CPU per cycle than the sparse solver
+   (tt, 0.23 V, 8 cycles), but the 272-cycle KLU run at tt and 0.23 V then stopped at 227 ns with a step too
+   small on the bias block's static ``mode_a`` node, where the sparse solver went through (bench
+   ``conversion``, commit 1ab51aa). The transient therefore keeps the sparse solver.
 
 Start-up bench without a figure
    ``startup`` ran through 2.2 us at all four corners and printed nothing: ``.meas tran cm1 avg par(...)``
@@ -89,17 +118,30 @@ Comparator kickback on U1
    error, so the DC average is unaffected (0.022 and 0.0079 % in those runs); no fix yet, it stays open in
    the ``decisions`` rows for the corner work (design review F6).
 
-Start-up common mode off by 17 to 60 mV
-   Two microseconds after the supply ramp, U1's common mode averaged over the last cycle sat 40 to 60 mV
-   below 0.6 V and U2's 17 to 52 mV above, at every corner (bench ``startup``, ``.ci/run``). Part of U1's
-   offset is the strobe kickback above, which pulls it down by about 100 mV for a few ns each cycle; the
-   rest, and U2's, is not yet separated from the switched-capacitor CMFB's levels. No fix yet; the row is
-   pending.
+Start-up common mode off by 35 to 75 mV
+   Taken where it is used, in the last four cycles before 2.2 us, the common mode misses 20 mV at every
+   corner (bench ``startup``). Just before the strobe U1 and U2 sit 3.9 to 19.4 mV from 0.6 V. At the end
+   of p1, when int2 samples U1, U1 sits 35 to 75 mV low (0.525 V at ss_hot) and U2 32 to 63 mV high, and
+   every corner's figure is set there. The values hold within 2 mV over the four cycles, so this is the
+   settled level and not a slow start-up. Cs2's precharge at refn pulls U1 down in p1 faster than the
+   common-mode loop restores it (design review V5). The earlier figure, an average over a whole cycle,
+   mixed these instants with the strobe's kickback. No fix yet, and the row is pending.
 
-OTA headroom at ss_cold and ff_hot
-   The smallest Vds - Vdsat of the OTA devices was -5.6 mV at ss_cold and 3.5 mV at ff_hot against the
-   review's 50 mV (bench ``ota_dc``, ``.ci/run``): the cascoded PMOS load at 0.8 V out needs about 0.28 V of
-   a 1.08 V supply in weak inversion (design review F3). No fix yet; the row is pending.
+Start-up run stopped after a strobe
+   With 0.25 ns steps the ``startup`` run at the crossed corner ff_hot_wcs stopped with a step too small at
+   652 ns, about 1.5 ns after a strobe, and with gear at 2.102 us; with 0.2 ns the tt run stopped at
+   2.027 us, and gmin of 1e-10 S stopped it at the same instant. Fix: ``rshunt=1e12`` and 0.1 ns steps,
+   with which the four locked and the five crossed corners go through. KLU was tried at 0.25 ns and left
+   out, because it moved the tt figures by up to 2.3 mV.
+
+OTA headroom and gain over the corners
+   Held at ss_cold and ff_hot alone, the smallest Vds - Vdsat of the OTA devices was -5.6 mV and 3.5 mV, and
+   the gain over +-0.2 V was met at ss_cold only (50.4 dB). Swept at every corner in both modes, over input
+   common modes of 0.2 to 0.5 V and output common modes of 0.55 to 0.65 V, the headroom is -117.4 mV at
+   ss_hot (xm5, the PMOS cascode) and -21.9 mV at tt (xm8), and the gain 39.7 dB at ss_hot and 46.9 dB at
+   tt in mode A (bench ``ota_dc``). The cascoded PMOS load at 0.8 V out needs about 0.28 V of a 1.08 V
+   supply in weak inversion (design review F3, V3). No fix yet; ``ota_headroom`` and
+   ``ota_gain_swing_corners`` are pending.
 
 Integrator bench measures
    The first ``int1_settle`` deck measured ``v(u1p,u1n)`` in ``.meas ... find``, which ngspice 45 does not
@@ -162,8 +204,10 @@ Systematic trip shift at the outer threshold
 Bootstrapped switch oxide at turn-on
    At ff_hot the bootstrap capacitor's top plate sagged into the gate while its bottom plate floated, and a
    device gated by ``on`` saw 1.52 V (bench ``switch_ron``). Fix: a 6u charging PMOS that holds the top plate
-   at vdd while the gate rises, and a 0.5u transfer PMOS. The worst is now 1.355 V for about 30 ps at the
-   edges; it stays open.
+   at vdd while the gate rises, and a 0.5u transfer PMOS. The ``oxide`` bench, with all four switches on the
+   clock generator's own edges, still finds 1.384 V at ff_hot across the transfer PMOS (between ``pass``
+   and the gate) at the rising edge of p1 with a 0.9 V input, and 1.38 to 1.41 V at the crossed corners
+   with the high supply. It stays open in ``switch_oxide``.
 
 Clocks and logic
 ----------------

@@ -38,57 +38,80 @@ Full scale is the bench reference, refp - refn = 0.6 V about vcm = 0.6 V, a 1.2 
 
 ## Results
 
-Every figure is from the schematic in transistors (no layout is drawn yet) and names the run that made
-it. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The figures are from the last
-full CI run (command `.ci/run` on a clean clone, eight cores), read from its
-`build/signoff/tacit_mash/spec/table.md` and the runs' logs. That run ended `SIGNOFF FAIL` only because
-rows it missed were not yet in `signoff/pending`; the pending list was then matched to its `report.json`
-item by item, and no full run has been made since. Nothing here is signed off.
+Every figure is from the schematic in transistors (no layout is drawn yet). Only a `signoff run` whose
+last line is `SIGNOFF PASS` is signed off, and nothing here is. Unless a row says otherwise, the figures
+are from the CI run of commit 0988288 (`.ci/run` on a clean clone with an empty HOME, eight cores), read
+from the runs' logs under `build/signoff/tacit_mash/spec/`; the CI run of commit 700c054 gave the same
+conversion figures. Each row names its bench.
 
-| row | limit | result | run |
+| row | limit | result | bench, corners |
 |---|---|---|---|
-| DC error, sinc2 average of 256 cycles, -0.28 / 0.05 / 0.23 V (`dc_tt`) | 1 % | 0.022 % / 0.0079 % / no figure: the run stopped at 477 ns (step too small) | `conversion`, tt |
-| DC error at ss_cold, ss_hot, ff_hot (`dc_corners`) | 1 % | not run: each run takes an hour or more of one core | `conversion` |
-| Power, mode A (`power_a`) | 2 mW | 1.244 mW (-0.28 V), 1.248 mW (0.05 V) | `conversion`, tt |
-| Loop residual over 256 cycles (`loop_residual`) | 0.5 | 0.082 (-0.28 V), 0.031 (0.05 V) | `conversion`, tt |
-| Loop residual over 32 cycles, 0.05 V (`loop_residual_corners`) | 0.5 | tt 0.030, ss_cold 0.187, ss_hot 0.134, ff_hot no operating point | `loop_check` |
-| Unit selection errors (`unit_select`, `unit_select_corners`) | 0 | 0 at tt (-0.28, 0.05 V), ss_cold, ss_hot | `conversion`, `loop_check` |
-| Wrong comparator decisions (`decisions`) | 0 | 158 (-0.28 V) and 41 (0.05 V) in 256 cycles: kickback | `conversion`, tt |
-| Combiner word against the decisions (printed figure, no row) | 0 | 0 mismatches in every run that finished | `conversion`, `loop_check` |
-| int1 settling error (`settle_int1`) | 0.5 % | tt 0.009 %, ss_cold 0.085 %, ss_hot 0.068 %, ff_hot 3.43 % | `int1_settle` |
-| int1 settling, 20 mismatch samples (`settle_int1_mismatch`) | 0.5 % | 0.028 % worst | `int1_settle`, tt |
-| Comparator offset sigma, 40 samples (`comp_offset`) | 10 mV | 4.82 mV (middle), 5.72 mV (outer threshold) | `comp_offset`, tt |
-| OTA differential / CM phase margin (`ota_pm`, `ota_cm_pm`) | 60 / 45 deg | 64.6 / 94.9 deg worst | `ota_loop`, every corner |
-| OTA gain over +-0.2 V (`ota_gain_swing`) | 50 dB | 50.4 dB | `ota_dc`, ss_cold |
-| OTA headroom, Vds - Vdsat (`ota_headroom`) | 50 mV | -5.6 mV (ss_cold), 3.5 mV (ff_hot) | `ota_dc` |
-| Output common mode 2 us after start-up (`startup`) | 20 mV | 16.7 to 59.5 mV | `startup`, every corner |
+| DC error, sinc2 average of 256 cycles (`dc_tt`) | 1 % | 0.021 % (-0.28 V), 0.0071 % (0.05 V), 0.016 % (0.23 V) | `conversion`, tt |
+| DC error at the other corners, 64 cycles (`dc_corners`) | 1 % | 0.043 % worst (ss_cold, -0.28 V); every run in the table below | `conversion`, every corner |
+| Power, mode A (`power_a`) | 2 mW | 1.241 to 1.246 mW | `conversion`, tt |
+| Loop residual (`loop_residual`, `loop_residual_corners`) | 0.5 | tt 0.080 worst; 0.280 worst over every corner (ss_cold, 0.23 V) | `conversion` |
+| Unit selection errors (`unit_select`, `unit_select_corners`) | 0 | 0 in every run | `conversion` |
+| Combiner word against the decisions (printed, no row) | 0 | 0 mismatches in every run | `conversion` |
+| Wrong comparator decisions (`decisions`, `decisions_corners`) | 0 | tt 154, 40, 114 in 256 cycles; 9 to 47 in 64 cycles at the other corners: kickback (design review F6, V4) | `conversion` |
+| int1 settling error (`settle_int1`) | 0.5 % | tt 0.0006 %, ss_cold 0.024 %, ss_hot 0.265 %, ff_hot 0.0079 % | `int1_settle`, every corner |
+| int1 settling, 20 mismatch samples (`settle_int1_mismatch`) | 0.5 % | 0.0063 % worst | `int1_settle`, tt |
+| Comparator offset sigma, 40 samples (`comp_offset`) | 10 mV | 4.82 mV (middle), 5.72 mV (outer threshold); stretch 5 mV missed at the outer one | `comp_offset`, tt |
+| OTA differential / CM phase margin (`ota_pm`, `ota_cm_pm`) | 60 / 45 deg | met at every corner in both modes | `ota_loop` |
+| OTA gain over +-0.2 V, outputs at vcm (`ota_gain_swing`) | 50 dB | 50.45 dB (mode A), 52.01 dB (mode B) | `ota_dc`, ss_cold |
+| OTA gain over the common modes of the runs (`ota_gain_swing_corners`) | 50 dB | tt 46.9, ss_cold 48.2, ss_hot 39.7, ff_hot 42.7 dB (mode A); pending | `ota_dc`, every corner |
+| OTA headroom, Vds - Vdsat (`ota_headroom`) | 50 mV | -117.4 mV worst (ss_hot, xm5); tt -21.9 mV (xm8); pending | `ota_dc`, every corner |
+| Gate oxide of the bootstrapped switches (`switch_oxide`) | 1.32 V | ff_hot 1.384 V (xtransfer, pass to gate); tt 1.276, ss_cold 1.181, ss_hot 1.153 V; pending | `oxide`, every corner |
+| Output common modes 2 us after start-up, at their instants (`startup`) | 20 mV | just before the strobe 3.9 to 19.4 mV; at the end of p1 35 to 75 mV (worst U1, ss_hot); pending | `startup`, every corner |
 | Bootstrapped / plain switch resistance (`switch_ron_boot`, `switch_ron_plain`) | 1 / 20 kohm | 398 ohm / 16.7 kohm | `switch_ron`, ss_cold |
-| Clock non-overlap (`clk_gap`, `clk_gap_b`) | 0.3 ns | 0.41 / 0.43 ns | `clk_phases`, ff_hot |
-| Comparator delay (`comp_delay`) | 2 ns | 1.85 ns | `comp_delay`, ss_hot |
-| DWA rule, thermometer, drivers, settling (`dwa_rule` ... `dwa_settle`) | 0 errors, 10 ns | 0 errors, 1.60 ns | `dwa_use` |
-| Planted faults `int2_samples_in_p2`, `dwa_stuck_pointer` | caught | loop residual 3.67; 44 selection errors | `loop_check`, tt |
+| Clock non-overlap (`clk_gap`, `clk_gap_b`), comparator delay (`comp_delay`) | 0.3 ns, 2 ns | met at every corner | `clk_phases`, `comp_delay` |
+| DWA rule, thermometer, drivers, settling (`dwa_rule` ... `dwa_settle`) | 0 errors, 10 ns | met at every corner | `dwa_use` |
+| Planted faults `int2_samples_in_p2`, `dwa_stuck_pointer` | caught | caught | `loop_check`, tt |
 
-The model, the combiner's logic bench, the flow and the layout are not built yet; their rows stand in
-`signoff/pending`.
+The conversion bench at every corner and input (16 settling cycles, then 256 measured at tt and 64 at
+the other corners):
 
-### Simulation cost (design review R8)
+| corner | input | DC error | loop residual | wrong decisions | power | CPU per cycle |
+|---|---|---|---|---|---|---|
+| tt | -0.28 V | 0.0210 % | 0.080 | 154 | 1.241 mW | 8.40 s |
+| tt | 0.05 V | 0.0071 % | 0.031 | 40 | 1.246 mW | 8.48 s |
+| tt | 0.23 V | 0.0161 % | 0.067 | 114 | 1.245 mW | 8.35 s |
+| ss_cold | -0.28 V | 0.0431 % | 0.241 | 46 | 1.031 mW | 8.45 s |
+| ss_cold | 0.05 V | 0.0041 % | 0.210 | 14 | 1.034 mW | 8.68 s |
+| ss_cold | 0.23 V | 0.0106 % | 0.280 | 36 | 1.032 mW | 8.71 s |
+| ss_hot | -0.28 V | 0.0423 % | 0.239 | 41 | 1.043 mW | 8.14 s |
+| ss_hot | 0.05 V | 0.0285 % | 0.133 | 9 | 1.046 mW | 8.19 s |
+| ss_hot | 0.23 V | 0.0106 % | 0.222 | 35 | 1.044 mW | 8.67 s |
+| ff_hot | -0.28 V | 0.0057 % | 0.114 | 47 | 1.488 mW | 9.12 s |
+| ff_hot | 0.05 V | 0.0041 % | 0.100 | 12 | 1.493 mW | 8.99 s |
+| ff_hot | 0.23 V | 0.0106 % | 0.092 | 33 | 1.490 mW | 8.92 s |
 
-The whole-circuit runs are the cost of CI. One PSP transistor evaluation through OSDI takes about 12 us,
-the modulator has 1,122 transistors, and a 25 ns cycle takes about 140 accepted time points and 1,000
-Newton iterations with the trapezoidal rule.
+The corners other than tt average 64 cycles, because twelve 272-cycle runs do not fit CI. In the
+256-cycle runs of commit 1ab51aa at tt, ss_cold and ss_hot, the 64-cycle sinc2 average of the same run
+differed from the 256-cycle one by at most 0.058 % of the span, and read at most 0.087 % from the input
+(ss_hot, 0.23 V), against the 1 % limit. Every tt run prints the same comparison as `error_64_pct`
+(0.0057, 0.016 and 0.011 % in the runs above).
+
+The conversion runs also print the common modes where they are used: U1 and U2 just before the strobe
+sit at 0.579 to 0.599 V, and the OTA inputs at the end of integration at 0.348 to 0.355 V in stage one
+and 0.267 to 0.304 V in stage two (`u1_cm_min_v` to `sum2_cm_max_v`).
+
+### Simulation cost (design review R8, V9)
+
+One ngspice thread runs each simulation. The netlist has 1,092 PSP instances, and a cycle of the whole
+modulator takes about 300 accepted time points at a 0.1 ns step limit.
 
 | run | CPU per clock cycle | how measured |
 |---|---|---|
-| tt, whole circuit, machine otherwise quiet | 12.6 s | `conversion` deck, 12 cycles, `rusage`, three runs sharing eight cores |
-| tt, whole circuit, in CI (two to eight runs sharing the machine) | 15.2 and 15.4 s | `conversion`, 272 cycles, `cpu_s_per_cycle` |
-| tt, in CI | 16.5 s | `loop_check`, 48 cycles, `cpu_s_per_cycle` |
-| ss_cold, in CI | 16.0 s | `loop_check`, 48 cycles, `cpu_s_per_cycle` |
-| ss_hot, in CI | 15.5 s | `loop_check`, 48 cycles, `cpu_s_per_cycle` |
+| tt, whole circuit, machine otherwise quiet | 4.7 s | `loop_check`-length run (48 cycles), commit 1ab51aa with KLU, `time` |
+| tt, in CI | 8.35 to 8.48 s | `conversion`, 272 cycles, `cpu_s_per_cycle` |
+| ss_cold, in CI | 8.45 to 8.71 s | `conversion`, 80 cycles, `cpu_s_per_cycle` |
+| ss_hot, in CI | 8.14 to 8.67 s | `conversion`, 80 cycles, `cpu_s_per_cycle` |
+| ff_hot, in CI | 8.92 to 9.12 s | `conversion`, 80 cycles, `cpu_s_per_cycle` |
 
-A 272-cycle conversion run therefore takes one to two hours of one core, so CI makes it at tt only and the
-corner rows run 48 cycles (`loop_check`). The plan's 90-minute cap for twelve conversion runs is not met:
-the last CI run took 5,358 s (89 minutes) on eight cores with the conversion at tt only, and twelve
-272-cycle runs would need about 14 hours of CPU.
+The CI figures are with eight or more simulations sharing the eight cores. The CI run of commit 0988288
+took 3,010 s (50 minutes) of wall time on eight cores with every corner in: 2,663 s for the specification
+rows, 339 s for the two planted faults. It ended `SIGNOFF OPEN`, every failing item being in
+`signoff/pending`. The aim of 30 minutes is not met.
 
 ## Running it
 
@@ -98,7 +121,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGN
 failing item is listed in `signoff/pending`.
 
 Main job, the whole modulator converting a DC input at the typical corner for 16 settling and 256
-measured cycles (sets up the test venv first; about an hour of one core on a quiet machine):
+measured cycles (sets up the test venv first; about 25 minutes of one core on a quiet machine):
 
     make sim VIN=0.05
 
@@ -106,6 +129,11 @@ Tests, as CI runs them (installs what is missing, runs pytest and then `signoff 
 configuration in `signoff/`, and prints the pending list):
 
     .ci/run
+
+Two more targets serve the design work. `make nodeset` makes `benches/conversion.nodeset`, the tt
+operating point from which every conversion run finds its own, anew after a circuit change. `make
+crossed` runs each block's bench once at the crossed corners of `benches/crossed.toml`, outside CI;
+the results are kept in `doc/corners.rst`.
 
 ## Layout of the repository
 
@@ -117,4 +145,4 @@ configuration in `signoff/`, and prints the pending list):
 | tacit_mash | measurement code of the conversion bench |
 | tests | pytest tests of the measurement code, and planted faults in `tests/faults` |
 | signoff | the locked limits, the project's configuration and the pending list |
-| doc | design review, design failures |
+| doc | design review, design failures, crossed corners |
