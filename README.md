@@ -97,7 +97,7 @@ and 0.267 to 0.304 V in stage two (`u1_cm_min_v` to `sum2_cm_max_v`).
 
 ### Simulation cost (design review R8, V9)
 
-One ngspice thread runs each simulation. The netlist has 1,092 PSP instances, and a cycle of the whole
+Each conversion run uses one ngspice thread. The netlist has 1,092 PSP instances, and a cycle of the whole
 modulator takes about 300 accepted time points at a 0.1 ns step limit.
 
 | run | CPU per clock cycle | how measured |
