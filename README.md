@@ -62,7 +62,7 @@ conversion figures. Each row names its bench.
 | OTA headroom, Vds - Vdsat (`ota_headroom`) | 50 mV | -117.4 mV worst (ss_hot, xm5); tt -21.9 mV (xm8); pending | `ota_dc`, every corner |
 | Gate oxide of the bootstrapped switches (`switch_oxide`) | 1.32 V | ff_hot 1.384 V (xtransfer, pass to gate); tt 1.276, ss_cold 1.181, ss_hot 1.153 V; pending | `oxide`, every corner |
 | Output common modes 2 us after start-up, at their instants (`startup`) | 20 mV | just before the strobe 3.9 to 19.4 mV; at the end of p1 35 to 75 mV (worst U1, ss_hot); pending | `startup`, every corner |
-| Bootstrapped / plain switch resistance (`switch_ron_boot`, `switch_ron_plain`) | 1 / 20 kohm | 398 ohm / 16.7 kohm | `switch_ron`, ss_cold |
+| Bootstrapped / plain switch resistance (`switch_ron_boot`, `switch_ron_plain`) | 1 / 20 kohm | 402 ohm (ss_hot) / 16.7 kohm (ss_cold) worst | `switch_ron`, ss_cold in CI; tt, ss_hot, ff_hot by `signoff sim`, commit d374c0d |
 | Clock non-overlap (`clk_gap`, `clk_gap_b`), comparator delay (`comp_delay`) | 0.3 ns, 2 ns | met at every corner | `clk_phases`, `comp_delay` |
 | DWA rule, thermometer, drivers, settling (`dwa_rule` ... `dwa_settle`) | 0 errors, 10 ns | met at every corner | `dwa_use` |
 | Planted faults `int2_samples_in_p2`, `dwa_stuck_pointer` | caught | caught | `loop_check`, tt |
