@@ -181,7 +181,7 @@ def scaled_nodeset(vdd):
 
 
 def write_deck(folder, name, vin, vdd, bias, cycles, nodeset, analysis):
-    presets = {f"xdut.{name}": value for name, value in bias.items()}
+    presets = {f"xdut.{line}": value for line, value in bias.items()}
     presets |= {node: 0.6 for node in ("xdut.u1p", "xdut.u1n", "xdut.u2p", "xdut.u2n")}
     presets |= {f"xdut.xint1.{node}": SUMMING_ONE for node in ("xp", "xn", "tp", "tn")}
     presets |= {f"xdut.xint2.{node}": SUMMING_TWO for node in ("xp", "xn", "tp", "tn")}
