@@ -9,12 +9,15 @@ comparator input-referred offset
 
 vsupply vdd 0 {vdd}
 
-* references and ladder
+* references, ladder and vcm as in the modulator
 vrefp refp_source 0 0.9
 rrefp refp_source refp 10
 vrefn refn_source 0 0.3
 rrefn refn_source refn 10
 xladder refp refn vcmi tap5 tap6 tap7 tap8 tap9 tap10 tap11 0 ladder
+vvcm vcm_source 0 0.6
+rvcm vcm_source vcm 100
+xdcm vcm 0 cap_cmim w=26u l=26u
 
 * threshold taps, 11 and 5 for the outer threshold, 8 and 8 for the middle one
 rthp_outer tap11 thp {threshold > 0.1 ? 1 : 1e9}
@@ -32,12 +35,18 @@ vinn inn_source 0 {0.6 - threshold/2}
 rinn inn_source inn 300
 xcinn inn 0 cparasitic c=500f
 
-* strobe
-vclk clk_source 0 pulse(0 {vdd} 0.5n 100p 100p 3n 10n)
-rclk clk_source clk 50
-xwclk clk 0 cparasitic c=15f
+* mode a clocks: p1 and p1e from 0 to 12.2 ns, the early copy 0.27 ns ahead, the strobe at 25 ns
+vp1 p1_source 0 pulse({vdd} 0 12.12n 100p 100p 15.63n 25n)
+rp1 p1_source p1 50
+xwp1 p1 0 cparasitic c=15f
+vp1e p1e_source 0 pulse({vdd} 0 11.85n 100p 100p 15.9n 25n)
+rp1e p1e_source p1e 50
+xwp1e p1e 0 cparasitic c=15f
+vstrobe strobe_source 0 pulse(0 {vdd} 25n 100p 100p 5.9n 25n)
+rstrobe strobe_source strobe 50
+xwstrobe strobe 0 cparasitic c=15f
 
-xdut inp inn thp thn clk q qb vdd 0 strongarm
+xdut inp inn thp thn p1 p1e strobe q qb vcm vdd 0 strongarm
 
 * four gate loads and wire on each output
 xq1 yq1 q vdd 0 sg13g2_inv_1
@@ -51,9 +60,11 @@ xqb3 yqb3 qb vdd 0 sg13g2_inv_1
 xqb4 yqb4 qb vdd 0 sg13g2_inv_1
 xwqb qb 0 cparasitic c=20f
 
-* binary search for the trip point, one strobe a step from the reset state
+* binary search for the trip point, one cycle a step: the threshold is taken in p1, the input
+* reaches the capacitors when p1 falls, and the strobe at 25 ns decides
 .control
-save q
+set num_threads=1
+save q qb
 let low = -0.05
 let high = 0.05
 let step = 0
@@ -63,8 +74,9 @@ while step < 12
   let vn = 0.6 - (threshold_value + middle) / 2
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  tran 10p 3.5n
+  tran 10p 28n
   let qend = v(q)[length(time) - 1]
+  let qbend = v(qb)[length(time) - 1]
   if qend > supply / 2
     let high = middle
   else

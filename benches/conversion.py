@@ -30,7 +30,8 @@ RELEASE = 1.25 * PERIOD  # rst_n rises in p1 of the second cycle
 SHORTEST_AVERAGE = 64   # cycles of the shortest window whose sinc2 average is printed
 MARGIN = 0.02           # volts of u beyond a threshold before a decision counts as wrong
 SUMMING_ONE = 0.355     # vcmi + 0.3 x (9 - 8) / 17
-SUMMING_TWO = 0.25      # vcmi - 0.3 x (16 - 9) / 25
+SUMMING_TWO = 0.35      # vcmi + 0.3 x (9 - 4 x 2) / 25, four of stage two's units parked at refp in p1
+VCM = 0.6               # the bench's common-mode level
 
 DECK = """\
 * tacit-mash {purpose} at vin_dc = {vin}
@@ -131,7 +132,7 @@ print v(vbp) v(vbpc) v(vbnc) v(vbn)
 """
 
 LOGIC = ["t1", "t2", "t3", "t4", "t5", "t6", "t7", "s1", "s2", "s3",
-         *[f"xdut.sa{i}" for i in range(9)], *[f"xdut.sb{i}" for i in range(9)], "xdut.strobe", "xdut.p2e", "rst_n"]
+         *[f"xdut.sa{i}" for i in range(9)], *[f"xdut.sb{i}" for i in range(9)], "xdut.strobe", "xdut.p1e", "xdut.p2e", "rst_n"]
 ANALOG = ["xdut.u1p", "xdut.u1n", "xdut.u2p", "xdut.u2n", "xdut.xint1.xp", "xdut.xint1.xn", "xdut.xint2.xp", "xdut.xint2.xn"]
 # power out of a voltage source is -v i(v); out of iibias it is v(ibias) x 10 uA
 SUPPLIES = [("vdd", "vdd"), ("vrefp", "refp_s"), ("vrefn", "refn_s"), ("vvcm", "vcm_s"), ("vinp", "vinp_s"),
@@ -271,7 +272,19 @@ def figures(waves, events, vin, vdd, count):
     modes = {"u1_cm": mean("xdut.u1", held), "u2_cm": mean("xdut.u2", held),
              "sum1_cm": mean("xdut.xint1.x", ends[before]), "sum2_cm": mean("xdut.xint2.x", ends[before])}
 
+    # output common modes against vcm as the strobe starts to rise (10 % of vdd, before the comparators draw
+    # charge) and where stage two samples U1 (the fall of p1e)
     start, stop = window[0], window[-1] + PERIOD
+    rising = measure.crossings(time, waves["xdut.strobe"], 0.1 * vdd)
+    rising = rising[np.searchsorted(rising, window - PERIOD / 2)]
+    sampled = measure.crossings(time, waves["xdut.p1e"], vdd / 2, rising=False)
+    sampled = sampled[(sampled > start) & (sampled < stop)]
+    if sampled.size < count - 1:
+        fail(f"{sampled.size} ends of p1 in a window of {count} cycles")
+    side = lambda node, at: (measure.sample(time, waves[f"{node}p"], at), measure.sample(time, waves[f"{node}n"], at))
+    cm_error = lambda at: 1e3 * max(measure.common_mode_error(*side(node, at), VCM) for node in ("xdut.u1", "xdut.u2"))
+    outputs = [waves[node] for node in ("xdut.u1p", "xdut.u1n", "xdut.u2p", "xdut.u2n")]
+
     sources = [(waves[node], -waves[f"i({source})"]) for source, node in SUPPLIES]
     sources.append((waves["ibias"], np.full(time.size, 10e-6)))
     values = {}
@@ -289,6 +302,9 @@ def figures(waves, events, vin, vdd, count):
         "word_mismatches": int(np.sum(word[2:] != expected)),
         "u1_peak_v": float(np.abs(u1).max()),
         "u2_peak_v": float(np.abs(u2).max()),
+        "cm_strobe_mv": cm_error(rising),
+        "cm_p1_mv": cm_error(sampled),
+        "excursion_mv": 1e3 * measure.excursion(time, outputs, start, stop, VCM),
     } | {f"{name}_{end}_v": float(pick(level)) for name, level in modes.items() for end, pick in (("min", np.min), ("max", np.max))}
 
 

@@ -140,6 +140,8 @@ save v(vdd) i(vsup) v(t2) v(t4) v(t6) v(s1) v(s2) v(s3) v(sa0) v(sa1) v(sa2) v(s
 + v(sa5) v(sa6) v(sa7) v(sa8) v(sb0) v(sb1) v(sb2) v(sb3) v(sb4) v(sb5) v(sb6) v(sb7) v(sb8)
 + v(ga0p) v(ga1p) v(ga2p) v(ga3p) v(ga4p) v(ga5p) v(ga6p) v(ga7p) v(ga8p) v(ga0n) v(ga1n)
 + v(ga2n) v(ga3n) v(ga4n) v(ga5n) v(ga6n) v(ga7n) v(ga8n)
++ v(gb0p) v(gb1p) v(gb2p) v(gb3p) v(gb4p) v(gb5p) v(gb6p) v(gb7p) v(gb8p) v(gb0n) v(gb1n)
++ v(gb2n) v(gb3n) v(gb4n) v(gb5n) v(gb6n) v(gb7n) v(gb8n)
 tran 0.25n 750n 0 2n
 
 meas tran supply avg v(vdd) from=0 to=750n
@@ -188,19 +190,28 @@ while n < ncycle
   let positive = vector(9) * 0
   let negative = vector(9) * 0
   let resting = vector(9) * 0
+  let second_positive = vector(9) * 0
+  let second_negative = vector(9) * 0
+  let second_high = vector(9) * 0
   foreach i 0 1 2 3 4 5 6 7 8
     let selected[$i] = v(sa{$i})[mid] gt half
     let thermometer[$i] = v(sb{$i})[mid] gt half
     let positive[$i] = v(ga{$i}p)[mid] lt half
     let negative[$i] = v(ga{$i}n)[mid] lt half
     let resting[$i] = (v(ga{$i}p)[rest] gt half) * (v(ga{$i}n)[rest] gt half)
+    let second_positive[$i] = v(gb{$i}p)[mid] lt half
+    let second_negative[$i] = v(gb{$i}n)[mid] lt half
+    let second_high[$i] = (v(gb{$i}p)[rest] lt half) + (v(gb{$i}n)[rest] lt half)
   end
+  let stage_two = unit lt k
+  let parked = 2 * (unit lt 4)
   let dwa_count = dwa_count + (vecmax(abs(selected - expected)) gt 0)
   let thermometer_count = thermometer_count + (vecmax(abs(thermometer - (unit lt k))) gt 0)
   let driver_count = driver_count + (vecmax(abs(positive - expected) + abs(negative - 1 + expected) + 1 - resting) gt 0)
+  let driver_count = driver_count + (vecmax(abs(second_positive - stage_two) + abs(second_negative - 1 + stage_two) + abs(second_high - parked)) gt 0)
   let used = used + positive
   let ptr = ptr + k - 9 * ((ptr + k) ge 9)
-  let checked = checked + 1 + 0 * (k + mean(expected) + mean(selected) + mean(thermometer) + mean(positive) + mean(negative) + mean(resting))
+  let checked = checked + 1 + 0 * (k + mean(expected) + mean(selected) + mean(thermometer) + mean(positive) + mean(negative) + mean(resting) + mean(second_high))
   let n = n + 1
 end
 

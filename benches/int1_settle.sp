@@ -40,19 +40,19 @@ xdrv sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 p2
 * next-stage loads: stage two's sampling front end and the seven stage-one comparators
 xs2p u1p c2p p1 p1b vdd 0 bootswitch
 xs2n u1n c2n p1 p1b vdd 0 bootswitch
-xb2p c2p p2 refn 0 sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xb2n c2n p2 refn 0 sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xb2p vcm c2p p2 p2b vdd 0 bootswitch
+xb2n vcm c2n p2 p2b vdd 0 bootswitch
 xc2p t2p c2p cap_cmim w=5.8u l=5.8u m=16
 xc2n t2n c2n cap_cmim w=5.8u l=5.8u m=16
 xr2p t2p p1e vcmi 0 sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xr2n t2n p1e vcmi 0 sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xt1 u1p u1n tap5 tap11 strobe t1 tq1 vdd 0 strongarm
-xt2 u1p u1n tap6 tap10 strobe t2 tq2 vdd 0 strongarm
-xt3 u1p u1n tap7 tap9 strobe t3 tq3 vdd 0 strongarm
-xt4 u1p u1n tap8 tap8 strobe t4 tq4 vdd 0 strongarm
-xt5 u1p u1n tap9 tap7 strobe t5 tq5 vdd 0 strongarm
-xt6 u1p u1n tap10 tap6 strobe t6 tq6 vdd 0 strongarm
-xt7 u1p u1n tap11 tap5 strobe t7 tq7 vdd 0 strongarm
+xt1 u1p u1n tap5 tap11 p1 p1e strobe t1 tq1 vcm vdd 0 strongarm
+xt2 u1p u1n tap6 tap10 p1 p1e strobe t2 tq2 vcm vdd 0 strongarm
+xt3 u1p u1n tap7 tap9 p1 p1e strobe t3 tq3 vcm vdd 0 strongarm
+xt4 u1p u1n tap8 tap8 p1 p1e strobe t4 tq4 vcm vdd 0 strongarm
+xt5 u1p u1n tap9 tap7 p1 p1e strobe t5 tq5 vcm vdd 0 strongarm
+xt6 u1p u1n tap10 tap6 p1 p1e strobe t6 tq6 vcm vdd 0 strongarm
+xt7 u1p u1n tap11 tap5 p1 p1e strobe t7 tq7 vcm vdd 0 strongarm
 xw1p u1p 0 cparasitic c=40f
 xw1n u1n 0 cparasitic c=40f
 xwc2p c2p 0 cparasitic c=15f

@@ -44,7 +44,7 @@ rcmc cmref cmc 1e6
 let gain_worst = 1e9
 let gain_vcm = 1e9
 let margin_worst = 1e9
-let device_worst = vector(11)*0 + 1e9
+let device_worst = vector(13)*0 + 1e9
 let hold = 0
 let src_cm = 0
 let src_d = 0
@@ -77,6 +77,12 @@ let idd_ota_ua = -1e6*iota
 let idd_bias_ua = -1e6*ibias
 echo "idd_ota_ua = $&idd_ota_ua"
 echo "idd_bias_ua = $&idd_bias_ua"
+
+* output common mode against vcm at the end of the same transient. Since vhold keeps vcm - vbn between
+* the outputs and cmc, this is the offset of vbn from the sink gate that balances the ota.
+let last = length(v(outp)) - 1
+let cm_offset_mv = 1000*((v(outp)[last] + v(outn)[last])/2 - v(vcm)[last])
+echo "cm_offset_mv = $&cm_offset_mv"
 
 * input common modes of both summing nodes at the end of integration and in p1, output common modes
 * about the end of integration, +-0.2 V per side
@@ -124,8 +130,8 @@ foreach vocm 0.55 0.6 0.65
         end
         let index = index + 1
       end
-      foreach dev xm7 xm8 xm9 xm10
-        let margin = 1000*(@n.xdut.{$dev}.nsg13_lv_nmos[vds] - @n.xdut.{$dev}.nsg13_lv_nmos[vdss])
+      foreach dev xm7 xm8 xm9 xm10 xm11 xm12
+        let margin = 1000*(@n.xdut.{$dev}.nsg13_hv_nmos[vds] - @n.xdut.{$dev}.nsg13_hv_nmos[vdss])
         if margin < device_worst[index]
           let device_worst[index] = margin
         end
@@ -170,7 +176,7 @@ echo "gain_db = $&gain_worst"
 echo "least gain $&gain_worst dB: at $gain_where (V)"
 echo "gain_vcm_db = $&gain_vcm"
 let index = 0
-foreach dev xtail xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm9 xm10
+foreach dev xtail xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm12
   let margin = device_worst[index]
   echo "vds_margin_{$dev}_mv = $&margin"
   let index = index + 1

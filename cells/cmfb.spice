@@ -2,13 +2,14 @@
 
 .subckt cmfb outp outn cmc vcm vbn p1 p1b p2 p2b vdd vss
 
-* sense capacitors, one unit each
-xccp outp cmc cap_cmim w=5.8u l=5.8u
-xccn outn cmc cap_cmim w=5.8u l=5.8u
+* sense capacitors, two units each: with only the short sink parts on cmc, the divider onto cmc is
+* about 0.7
+xccp outp cmc cap_cmim w=5.8u l=5.8u m=2
+xccn outn cmc cap_cmim w=5.8u l=5.8u m=2
 
-* refresh capacitors, about half a unit
-xcrp rtp rbp cap_cmim w=4.1u l=4.1u
-xcrn rtn rbn cap_cmim w=4.1u l=4.1u
+* refresh capacitors, one unit each
+xcrp rtp rbp cap_cmim w=5.8u l=5.8u
+xcrn rtn rbn cap_cmim w=5.8u l=5.8u
 
 * every switch is a transmission gate with l=0.5u: the lower threshold of the longer devices keeps
 * the on-resistance under about 25 kohm at 0.6 V at ss_cold, where a short gate is off

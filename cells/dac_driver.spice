@@ -18,6 +18,23 @@ xgp select p2 gp vdd vss dac_driver_nand2
 xgn gp p2 gn vdd vss dac_driver_nand2
 .ends dac_driver_unit
 
+.subckt dac_driver_nor2 a b y vdd vss
+xpa mid a vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+xpb y b mid vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+.ends dac_driver_nor2
+
+* A stage-two unit that rests at refp on both sides while p2 is low: gp = nor(p2b, select) and
+* gn = nor(p2b, not select). Both gates change on the one p2b edge, so neither side glitches.
+.subckt dac_driver_park select p2b gp gn vdd vss
+xin deselect select vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xip deselect select vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xgp p2b select gp vdd vss dac_driver_nor2
+xgn p2b deselect gn vdd vss dac_driver_nor2
+xw deselect vss cparasitic c=2f
+.ends dac_driver_park
+
 .subckt dac_driver sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 p2 ga0p
 + ga1p ga2p ga3p ga4p ga5p ga6p ga7p ga8p ga0n ga1n ga2n ga3n ga4n ga5n ga6n ga7n ga8n gb0p gb1p
 + gb2p gb3p gb4p gb5p gb6p gb7p gb8p gb0n gb1n gb2n gb3n gb4n gb5n gb6n gb7n gb8n vdd vss
@@ -37,10 +54,13 @@ xa5 sa5 p2local ga5p ga5n vdd vss dac_driver_unit
 xa6 sa6 p2local ga6p ga6n vdd vss dac_driver_unit
 xa7 sa7 p2local ga7p ga7n vdd vss dac_driver_unit
 xa8 sa8 p2local ga8p ga8n vdd vss dac_driver_unit
-xb0 sb0 p2local gb0p gb0n vdd vss dac_driver_unit
-xb1 sb1 p2local gb1p gb1n vdd vss dac_driver_unit
-xb2 sb2 p2local gb2p gb2n vdd vss dac_driver_unit
-xb3 sb3 p2local gb3p gb3n vdd vss dac_driver_unit
+* stage two's units 0 to 3 park at refp in p1
+xbn2 p2park p2local vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbp2 p2park p2local vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xb0 sb0 p2park gb0p gb0n vdd vss dac_driver_park
+xb1 sb1 p2park gb1p gb1n vdd vss dac_driver_park
+xb2 sb2 p2park gb2p gb2n vdd vss dac_driver_park
+xb3 sb3 p2park gb3p gb3n vdd vss dac_driver_park
 xb4 sb4 p2local gb4p gb4n vdd vss dac_driver_unit
 xb5 sb5 p2local gb5p gb5n vdd vss dac_driver_unit
 xb6 sb6 p2local gb6p gb6n vdd vss dac_driver_unit
@@ -50,4 +70,5 @@ xb8 sb8 p2local gb8p gb8n vdd vss dac_driver_unit
 * wire loads; p2local runs along all 18 units
 xw0 p2b vss cparasitic c=2f
 xw1 p2local vss cparasitic c=30f
+xw2 p2park vss cparasitic c=10f
 .ends dac_driver

@@ -1,14 +1,17 @@
 * second integrator: cs2 = 16 cu samples u1, dac 9 cu, ci2 = 16 cu per side, a2 = 0.5
 * the sampled side crosses to the opposite summing node, so u2 steps by y - u1
+* four dac units rest at refp in p1 (dac_driver), which balances the common-mode charge of the other
+* five and holds the summing nodes at vcmi + 0.3 x (5 - 4) / 25, about 0.35 V
 .subckt int2 u1p u1n outp outn vcmi refp refn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb
 + gb0p gb1p gb2p gb3p gb4p gb5p gb6p gb7p gb8p gb0n gb1n gb2n gb3n gb4n gb5n gb6n gb7n gb8n
 + vbp vbpc vbnc vbn vdd vss
 
 xsp u1p bp p1 p1b vdd vss bootswitch
 xsn u1n bn p1 p1b vdd vss bootswitch
-* 10u: 330 ohm into 0.8 pF at ss_cold
-xbp bp p2 refn vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xbn bn p2 refn vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* bottom plates to vcm in p2, so u1 carries no common-mode charge when it is sampled. With refn
+* here each p1 drew 0.24 pC per side from u1 and pulled its common mode 0.19 V down.
+xbp vcm bp p2 p2b vdd vss bootswitch
+xbn vcm bn p2 p2b vdd vss bootswitch
 xcsp tp bp cap_cmim w=5.8u l=5.8u m=16
 xcsn tn bn cap_cmim w=5.8u l=5.8u m=16
 

@@ -13,17 +13,18 @@ xint2 u1p u1n u2p u2n vcmi refp refn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb
 + vbp vbpc vbnc vbn vdd vss int2
 
 * stage one: t_i is 1 above (i - 4) x 75 mV of u1; tq and sq are the unused complements
-xt1 u1p u1n tap5 tap11 strobe t1 tq1 vdd vss strongarm
-xt2 u1p u1n tap6 tap10 strobe t2 tq2 vdd vss strongarm
-xt3 u1p u1n tap7 tap9 strobe t3 tq3 vdd vss strongarm
-xt4 u1p u1n tap8 tap8 strobe t4 tq4 vdd vss strongarm
-xt5 u1p u1n tap9 tap7 strobe t5 tq5 vdd vss strongarm
-xt6 u1p u1n tap10 tap6 strobe t6 tq6 vdd vss strongarm
-xt7 u1p u1n tap11 tap5 strobe t7 tq7 vdd vss strongarm
+* the comparators take the taps in p1 and the outputs otherwise, top plates reset to vcm
+xt1 u1p u1n tap5 tap11 p1 p1e strobe t1 tq1 vcm vdd vss strongarm
+xt2 u1p u1n tap6 tap10 p1 p1e strobe t2 tq2 vcm vdd vss strongarm
+xt3 u1p u1n tap7 tap9 p1 p1e strobe t3 tq3 vcm vdd vss strongarm
+xt4 u1p u1n tap8 tap8 p1 p1e strobe t4 tq4 vcm vdd vss strongarm
+xt5 u1p u1n tap9 tap7 p1 p1e strobe t5 tq5 vcm vdd vss strongarm
+xt6 u1p u1n tap10 tap6 p1 p1e strobe t6 tq6 vcm vdd vss strongarm
+xt7 u1p u1n tap11 tap5 p1 p1e strobe t7 tq7 vcm vdd vss strongarm
 * stage two: s_j is 1 above (j - 2) x 75 mV of u2
-xs1 u2p u2n tap7 tap9 strobe s1 sq1 vdd vss strongarm
-xs2 u2p u2n tap8 tap8 strobe s2 sq2 vdd vss strongarm
-xs3 u2p u2n tap9 tap7 strobe s3 sq3 vdd vss strongarm
+xs1 u2p u2n tap7 tap9 p1 p1e strobe s1 sq1 vcm vdd vss strongarm
+xs2 u2p u2n tap8 tap8 p1 p1e strobe s2 sq2 vcm vdd vss strongarm
+xs3 u2p u2n tap9 tap7 p1 p1e strobe s3 sq3 vcm vdd vss strongarm
 
 xdwa t2 t4 t6 s1 s2 s3 p2 rst_n sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 vdd vss dwa
 xdrv sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 p2

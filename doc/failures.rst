@@ -111,21 +111,35 @@ Analog copies of the combiner output
 Comparator kickback on U1
    When the strobe rises, the seven stage-one StrongARM latches pull the common mode of U1 from 0.6 to
    about 0.47 V and its difference by about 21 mV, and the latches that decide first disturb those still
-   deciding. In a 36-cycle run one latch (the -75 mV comparator) decided the wrong way with U1 38 mV beyond
-   its threshold; in a 12-cycle run the +75 mV comparator read 0 four times with U1 at +112 to +125 mV
-   (bench ``conversion``, tt). In the 256-cycle CI runs at tt the check counted 158 wrong decisions at
-   -0.28 V and 41 at 0.05 V (bench ``conversion``, tt, ``.ci/run``). The error is shaped like any quantiser
-   error, so the DC average is unaffected (0.022 and 0.0079 % in those runs); no fix yet, it stays open in
-   the ``decisions`` rows for the corner work (design review F6).
+   deciding. In the 256-cycle CI runs at tt the check counted 154 wrong decisions at -0.28 V and 40 at
+   0.05 V (bench ``conversion``, tt, ``.ci/run`` of commit 0988288), every one an outer comparator erring
+   outward. The four-input latch ran its input and threshold pairs in parallel near weak inversion on one
+   tail, so the current split between the pairs, and with it every threshold, followed the difference
+   between U1's common mode and the taps': +225 mV tripped at 236 mV with both at 0.60 V and at 325 mV with
+   U1 at 0.55 V (design review V4). Fix: a switched-capacitor front end with one input pair. Each side's
+   capacitor takes its tap in p1 and the integrator output otherwise, and its top plate, the input gate,
+   is reset to vcm in p1e, so the gates hold vcm + (U - tap) at the strobe whatever the common modes, and U1
+   carries no comparator in p1. In a 24-cycle run at tt and 0.05 V the wrong decisions fell to 0 (bench
+   ``loop_check`` with ``--window 8``).
+
+Transmission gates moved the outer thresholds
+   With transmission gates between the integrator output and the comparator capacitors, the strobe's
+   common-mode kick flowed through two resistances that differ by up to four times between the two signal
+   levels of an outer comparator at ss_cold, and moved its threshold by about 25 mV. Fix: bootstrapped NMOS
+   switches on the signal side, whose resistance barely depends on the level.
 
 Start-up common mode off by 35 to 75 mV
-   Taken where it is used, in the last four cycles before 2.2 us, the common mode misses 20 mV at every
-   corner (bench ``startup``). Just before the strobe U1 and U2 sit 3.9 to 19.4 mV from 0.6 V. At the end
-   of p1, when int2 samples U1, U1 sits 35 to 75 mV low (0.525 V at ss_hot) and U2 32 to 63 mV high, and
-   every corner's figure is set there. The values hold within 2 mV over the four cycles, so this is the
-   settled level and not a slow start-up. Cs2's precharge at refn pulls U1 down in p1 faster than the
-   common-mode loop restores it (design review V5). The earlier figure, an average over a whole cycle,
-   mixed these instants with the strobe's kickback. No fix yet, and the row is pending.
+   Taken where it is used, in the last four cycles before 2.2 us, the common mode missed 20 mV at every
+   corner (bench ``startup``). Just before the strobe U1 and U2 sat 3.9 to 19.4 mV from 0.6 V; at the end
+   of p1, when int2 samples U1, U1 sat 35 to 75 mV low (0.525 V at ss_hot) and U2 32 to 63 mV high. Cs2's
+   bottom plates returned to refn in p2, so every p1 drew 0.24 pC per side from U1 and pulled its common
+   mode down faster than the common-mode loop, which crossed unity at 22 to 32 MHz, restored it (design
+   review V5). Fix: Cs2's bottom plates go to vcm in p2 through bootstrapped switches, so U1 gives no
+   common-mode charge when it is sampled, and four of stage two's nine DAC units rest at refp in p1, which
+   balances the common-mode charge of the other five and keeps stage two's summing nodes at about 0.35 V
+   (0.347 V in a 24-cycle run at tt) instead of the 0.45 V that vcm alone would give. The OTA's sinks were
+   split so that a short part carries the common-mode loop, and the kick of the strobe settles within the
+   phase.
 
 Start-up run stopped after a strobe
    With 0.25 ns steps the ``startup`` run at the crossed corner ff_hot_wcs stopped with a step too small at

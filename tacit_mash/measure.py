@@ -198,6 +198,34 @@ def average_power(time, sources, start, stop):
     return float(np.trapezoid(total, grid) / (stop - start))
 
 
+# common modes and swing
+
+def common_mode_error(positive, negative, reference):
+    """Largest distance of (positive + negative) / 2 from reference over the samples, in volts."""
+    positive, negative = np.asarray(positive, float), np.asarray(negative, float)
+    if positive.shape != negative.shape or positive.size == 0:
+        raise MeasureError("a common mode needs equal, non-empty samples of both sides")
+    if not np.all(np.isfinite(positive) & np.isfinite(negative)):
+        raise MeasureError("a common-mode sample is not a number")
+    return float(np.abs((positive + negative) / 2 - reference).max())
+
+
+def excursion(time, waves, start, stop, reference):
+    """Largest |wave - reference| of any wave at any time point from start to stop, in volts."""
+    time = np.asarray(time, float)
+    if not waves:
+        raise MeasureError("no wave to take the swing of")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the swing window lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("the swing window holds fewer than two time points")
+    worst = max(float(np.abs(np.asarray(wave, float)[inside] - reference).max()) for wave in waves)
+    if not np.isfinite(worst):
+        raise MeasureError("a swing sample is not a number")
+    return worst
+
+
 # loop checks
 
 def loop_residual(u1, u2, y, x):

@@ -22,7 +22,7 @@ def held_between(time, starts, values):
     return np.where(index < 0, values[0], values[np.clip(index, 0, None)])
 
 
-def bench_run(vin, count, late_word=False, wrong_unit=None):
+def bench_run(vin, count, late_word=False, wrong_unit=None, cm_dip=(0.0, 0.0)):
     """Waves and events of an ideal modulator as the conversion deck saves them, strobes at 20.05 ns + n T."""
     cycles = count + 6
     u1, u2, t, s, y = ideal_loop(vin, cycles)
@@ -35,13 +35,16 @@ def bench_run(vin, count, late_word=False, wrong_unit=None):
     phase = (time[:, None] - strobes[None, :])
     waves["xdut.strobe"] = VDD * np.any((phase > 0) & (phase < STROBE_HIGH), axis=1)
     waves["xdut.p2e"] = VDD * np.any((phase > -12e-9) & (phase < -1e-9), axis=1)
+    waves["xdut.p1e"] = VDD * np.any((phase > 3e-9) & (phase < 12.5e-9), axis=1)
 
     # outputs hold u[n] up to just after strobe n, and something else between the strobes
+    # the common modes sit 10 mV off vcm, and move by dip volts about the end of p1 (the fall of p1e)
     upset = np.any((phase > 0.1e-9) & (phase < 15e-9), axis=1)
-    for name, values, mode in (("xdut.u1", u1, 0.59), ("xdut.u2", u2, 0.61)):
+    ending_p1 = np.any((phase > 11.5e-9) & (phase < 13e-9), axis=1)
+    for name, values, mode, dip in (("xdut.u1", u1, 0.59, cm_dip[0]), ("xdut.u2", u2, 0.61, cm_dip[1])):
         differential = held_between(time, strobes - PERIOD + 15e-9, values) + 0.3 * upset
-        waves[f"{name}p"] = mode + differential / 2
-        waves[f"{name}n"] = mode - differential / 2
+        waves[f"{name}p"] = mode + dip * ending_p1 + differential / 2
+        waves[f"{name}n"] = mode + dip * ending_p1 - differential / 2
 
     # summing nodes at 0.355 and 0.25 V when integration ends, lower elsewhere
     ending = np.any((phase > -1.5e-9) & (phase < 0), axis=1)
@@ -96,6 +99,24 @@ def test_figures_of_an_ideal_loop(vin):
     assert values["power_mw"] == pytest.approx(1.205, abs=1e-6)
     assert values["u1_cm_min_v"] == pytest.approx(0.59) and values["u2_cm_max_v"] == pytest.approx(0.61)
     assert values["sum1_cm_min_v"] == pytest.approx(0.355) and values["sum2_cm_max_v"] == pytest.approx(0.25)
+    assert values["cm_strobe_mv"] == pytest.approx(10) and values["cm_p1_mv"] == pytest.approx(10)
+
+
+@pytest.mark.parametrize("dip, strobe_mv, p1_mv", [((-0.03, 0.0), 10, 40), ((0.0, 0.025), 10, 35)])
+def test_figures_take_the_common_modes_at_the_end_of_p1(dip, strobe_mv, p1_mv):
+    waves, events = bench_run(0.05, 16, cm_dip=dip)
+    values = conversion.figures(waves, events, 0.05, VDD, 16)
+    assert values["cm_strobe_mv"] == pytest.approx(strobe_mv)
+    assert values["cm_p1_mv"] == pytest.approx(p1_mv)
+
+
+def test_figures_swing_includes_the_upsets():
+    waves, events = bench_run(0.23, 16)
+    values = conversion.figures(waves, events, 0.23, VDD, 16)
+    start = np.searchsorted(waves["time"], 20.05e-9 + PERIOD * 6)
+    expected = max(np.abs(waves[node][start:] - 0.6).max() for node in ("xdut.u1p", "xdut.u1n", "xdut.u2p", "xdut.u2n"))
+    assert values["excursion_mv"] == pytest.approx(1e3 * expected, rel=0.02)
+    assert values["excursion_mv"] > 1e3 * (0.01 + 0.15)
 
 
 def test_figures_read_negative_words():
@@ -141,10 +162,18 @@ def test_figures_fail_without_enough_strobes():
         conversion.figures(waves, events, 0.05, VDD, 40)
 
 
-def test_figures_fail_without_a_saved_node():
+@pytest.mark.parametrize("node", ["xdut.p2e", "xdut.p1e", "xdut.u2n"])
+def test_figures_fail_without_a_saved_node(node):
     waves, events = bench_run(0.05, 16)
-    del waves["xdut.p2e"]
+    del waves[node]
     with pytest.raises(KeyError):
+        conversion.figures(waves, events, 0.05, VDD, 16)
+
+
+def test_figures_fail_without_ends_of_p1():
+    waves, events = bench_run(0.05, 16)
+    waves["xdut.p1e"] = np.zeros(waves["time"].size)
+    with pytest.raises(SystemExit):
         conversion.figures(waves, events, 0.05, VDD, 16)
 
 

@@ -316,3 +316,40 @@ def test_vcd_garbled_fails(tmp_path):
         (tmp_path / "b.vcd").write_text(broken)
         with pytest.raises(MeasureError):
             measure.read_vcd(tmp_path / "b.vcd")
+
+
+def test_common_mode_error_takes_the_worst_in_either_order():
+    assert measure.common_mode_error([0.7, 0.62], [0.5, 0.56], 0.6) == pytest.approx(0.01)
+    assert measure.common_mode_error([0.62, 0.7], [0.56, 0.5], 0.6) == pytest.approx(0.01)
+    assert measure.common_mode_error([0.60, 0.55], [0.60, 0.57], 0.6) == pytest.approx(0.04)
+    assert measure.common_mode_error([0.55, 0.60], [0.57, 0.60], 0.6) == pytest.approx(0.04)
+
+
+def test_common_mode_error_is_half_the_sum_not_the_difference():
+    # a 0.2 V differential about vcm has no common-mode error, a 0.1 V shift of one side has 50 mV
+    assert measure.common_mode_error([0.7], [0.5], 0.6) == pytest.approx(0.0)
+    assert measure.common_mode_error([0.7], [0.6], 0.6) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("positive, negative", [([], []), ([0.6, 0.6], [0.6]), ([0.6, np.nan], [0.6, 0.6])])
+def test_common_mode_error_rejects_bad_samples(positive, negative):
+    with pytest.raises(measure.MeasureError):
+        measure.common_mode_error(positive, negative, 0.6)
+
+
+def test_excursion_finds_the_peak_of_either_wave_inside_the_window():
+    time = np.linspace(0, 10e-9, 101)
+    low = 0.6 - 0.2 * np.exp(-((time - 4e-9) / 1e-9) ** 2)
+    high = 0.6 + 0.1 * np.sin(2 * np.pi * time / 10e-9)
+    assert measure.excursion(time, [high, low], 0, 10e-9, 0.6) == pytest.approx(0.2, rel=1e-3)
+    assert measure.excursion(time, [low, high], 0, 10e-9, 0.6) == pytest.approx(0.2, rel=1e-3)
+    # outside the window the dip is not counted, and a 0.6 V reference is not taken as zero
+    assert measure.excursion(time, [low], 7e-9, 10e-9, 0.6) < 0.01
+    assert measure.excursion(time, [high], 0, 10e-9, 0.6) == pytest.approx(0.1, rel=1e-2)
+
+
+@pytest.mark.parametrize("waves, start, stop", [([], 0, 1e-9), ([np.full(11, 0.6)], 0, 2e-9),
+                                                 ([np.full(11, 0.6)], 0.31e-9, 0.39e-9)])
+def test_excursion_rejects_bad_windows(waves, start, stop):
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(np.linspace(0, 1e-9, 11), waves, start, stop, 0.6)
