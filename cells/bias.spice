@@ -49,7 +49,7 @@ xsn mn2 mode_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 * straight into vbn, left the ss_cold operating point of the whole circuit without convergence.
 * Every sink replica finger has the width of the ota's own, since the thick-oxide current changes
 * with finger width.
-xpr1 nr1 vbp vdd vdd sg13_lv_pmos w=21.6u l=0.35u ng=2 ad=4.104p as=7.344p pd=22.36u ps=44.56u
+xpr1 nr1 vbp vdd vdd sg13_lv_pmos w=27u l=0.35u ng=2 ad=5.13p as=9.18p pd=27.76u ps=55.36u
 xpr3 nr1 vbp vdd vdd sg13_lv_pmos w=10u l=0.35u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xpr2 vbn vbpc nr1 vdd sg13_lv_pmos w=25.5u l=0.3u ng=3 ad=6.12p as=6.12p pd=53.04u ps=53.04u
 xnr2 vbn vbnl nr3 vss sg13_lv_nmos w=12.6u l=0.5u ng=2 ad=2.394p as=4.284p pd=13.36u ps=26.56u

@@ -2,8 +2,8 @@
 
 .subckt ota inp inn outp outn cmc vbp vbpc vbnc vdd vss
 
-* tail, 80 of the 10u/0.35u current source fingers that the bias block mirrors, about 3 uA each at tt
-xtail tail vbp vdd vdd sg13_lv_pmos w=800u l=0.35u ng=80 ad=152p as=155p pd=830.4u ps=851u
+* tail, 100 of the 10u/0.35u current source fingers that the bias block mirrors, about 3 uA each at tt
+xtail tail vbp vdd vdd sg13_lv_pmos w=1000u l=0.35u ng=100 ad=190p as=193p pd=1038u ps=1058.6u
 
 * input pair, bulk on the tail node to lower the threshold at the 0.2 to 0.5 V input level
 * wide and l=0.2u for weak inversion (gm about 3 mS) with a moderate gate load on the summing node

@@ -1,6 +1,9 @@
 Crossed corners
 ===============
 
+These runs predate the switched-capacitor comparators, stage two's sampling to vcm and the OTA with
+thick-oxide cascodes and split sinks, and were not repeated for them.
+
 The locked corners pair slow transistors with slow passives at the low supply and fast with fast at the
 high supply. Each block's shortest bench was also run once, outside CI, at five crossings that the
 specification's ranges allow. They are defined in ``benches/crossed.toml``, which includes the project's

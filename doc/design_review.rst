@@ -232,23 +232,36 @@ corners they skipped, and the whole circuit was run for 8 to 80 cycles at every 
      - ``ota_gain_swing`` was held at ss_cold alone, where it is met, while tt, ss_hot and ff_hot miss;
        ``ota_headroom`` left out ss_hot, its worst corner, and named the wrong devices.
      - high
-     - The rows are judged at every corner and in both modes, at the common modes that the conversion
-       runs reach, and the bench prints the device and point that set each worst figure.
-     - Rows ``ota_gain_swing_corners`` and ``ota_headroom`` (bench ``ota_dc``), pending for the circuit
-       work that follows; ``ota_gain_swing`` keeps gating at ss_cold, where it was met.
+     - Both rows at every corner and in both modes, over input common modes of 0.2 to 0.5 V and output
+       common modes of 0.55 to 0.65 V, with the device printed. The OTA got thick-oxide NMOS cascodes and
+       sinks and a cascode bias that tracks the supply: the gain is at least 51.3 dB everywhere. The
+       headroom is out of reach at 1.08 V with 0.2 V of swing per side, because the PMOS Vdsat alone stays
+       near 127 mV at 85 C; the best figure is -24.5 mV (ss_hot, xm5), after three recorded attempts.
+     - Rows ``ota_gain_swing`` (ss_cold) and ``ota_gain_swing_corners`` (every corner), met;
+       ``ota_headroom`` pending with its attempts (bench ``ota_dc``).
    * - V4
      - The four-input StrongARM's thresholds scale with the difference between U1's common mode and the
        taps', and the strobe pulls U1's common mode down 120 mV, so outer comparators err outward.
      - high
-     - Open: a comparator whose thresholds do not depend on the common mode is the next circuit work.
-     - Rows ``decisions`` and ``decisions_corners``, pending with their counts per corner.
+     - A switched-capacitor front end with one input pair: each side's capacitor holds its tap from p1 and
+       takes the integrator output through a bootstrapped switch, with its top plate reset to vcm in p1e.
+       The threshold is then the taps' difference whatever the common modes, and U1 carries no comparator
+       in p1. Dummy channels on the gates cancel most of the charge that the pair draws at the strobe.
+     - Rows ``threshold_accuracy`` (bench ``comp_threshold``: seven comparators on the ladder and the clock
+       generator, every corner, input common modes 0.55 and 0.65 V), ``decisions``, ``decisions_corners``
+       and ``decisions_tt`` with the planted wiring fault ``comparator_taps`` (C4); ``comp_offset`` and
+       ``comp_delay`` for the new cell.
    * - V5
      - The common-mode loop crosses unity at 22 to 32 MHz, slower than the charge that Cs2 and the
        comparators move each cycle.
      - medium
-     - Open for the circuit work. The conversion runs now print the output common modes at the strobe and
-       the OTA input common modes at the end of integration (``u1_cm_min_v`` to ``sum2_cm_max_v``).
-     - Row ``startup``, pending; common-mode rows come with the fix.
+     - Cs2's bottom plates return to vcm in p2 through bootstrapped switches, so U1 gives no common-mode
+       charge to stage two; four of stage two's DAC units rest at refp in p1, which keeps its summing nodes
+       near 0.35 V. A short part of each OTA sink carries the common-mode loop, which now crosses at 85 to
+       112 MHz (tt, mode A).
+     - Rows ``common_mode_strobe`` and ``common_mode_p1`` (U1's and U2's common modes within 20 mV of vcm
+       as the strobe starts to rise and at the end of p1) and ``output_swing`` (no output beyond vcm +-
+       0.25 V), from the conversion runs at every corner; ``startup``.
    * - V6
      - ``int1_settle`` failed at ff_hot only through its fixed CMFB preset, and sampled U1 at the strobe;
        ``startup`` averaged the common mode over a whole cycle.
@@ -285,3 +298,15 @@ failures, "Operating point at ff_hot and with KLU" and "Step too small at the st
 per cycle that V9 started from were inflated by ngspice's default of two OpenMP threads per run, eight runs
 then sharing eight cores (design failures, "Two threads per run"). C1's stage-two summing node is measured at
 0.27 V (tt) to 0.30 V (ss_hot) at the end of integration, against the 0.25 V it predicts.
+
+Three more faults of the plan came out of the corner work. C1's fix, Cs2's bottom plates at refn in p2,
+balanced stage two's summing node but made U1 give 0.24 pC per side of common-mode charge to stage two at
+the start of every p1, which pulled U1's common mode to 0.41 V and left it 35 to 75 mV low at the end of
+p1 (bench ``startup``, every corner). Returning the bottom plates to vcm and resting four of stage two's
+DAC units at refp in p1 keeps the same summing node (0.34 to 0.35 V in the runs) without that charge. R2's
+50 mV of headroom cannot be had over the plan's swing of 0.2 V per side at 1.08 V: the kit's PMOS Vdsat
+stays near 127 mV at 85 C in deep weak inversion, so a 0.85 V output leaves at best -12 mV for each of the
+two upper devices, and ``ota_headroom`` stays pending. The plan's OTA, a thin-oxide folded cascode, cannot
+hold 50 dB over that swing at ss_hot or ff_hot (39.7 and 42.7 dB), because thin-oxide NMOS reach an
+intrinsic gain of only 15 to 28 there; the cascodes and sinks are now thick-oxide devices, which the drawn
+int1 must carry.

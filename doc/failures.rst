@@ -126,7 +126,19 @@ Transmission gates moved the outer thresholds
    With transmission gates between the integrator output and the comparator capacitors, the strobe's
    common-mode kick flowed through two resistances that differ by up to four times between the two signal
    levels of an outer comparator at ss_cold, and moved its threshold by about 25 mV. Fix: bootstrapped NMOS
-   switches on the signal side, whose resistance barely depends on the level.
+   switches on the signal side, whose resistance barely depends on the level. The outer trip points still
+   lay more than 12 mV outward at tt with a 0.55 V input common mode, and 7.5 mV at ss_cold and ss_hot
+   with 0.65 V (bench ``comp_threshold``): the channel charge that each pair draws at the strobe depends
+   on its gate level, so the comparators far from their thresholds kick U1 differentially through their
+   capacitors while the nearest one is still deciding. Fix: dummy channels on the gates, released as the
+   strobe rises. The worst error is now 5.7 mV (tt, 0.55 V), 4.5 mV (ss_hot, 0.55 V) and 5.1 mV (ss_cold,
+   0.65 V).
+
+Run time of the threshold bench
+   With the configuration's gear and a relative tolerance of 1e-4, seven comparators with the ladder and
+   the clock generator took about 5 s of CPU per cycle, so 186 cycles did not finish in 28 minutes.
+   Steps of 0.5 ns stopped with a step too small at 54 ns. Fix: the trapezoidal rule at 1e-3, 0.1 ns
+   steps and seven cycles per threshold and direction (98 cycles), about 7 minutes a run.
 
 Start-up common mode off by 35 to 75 mV
    Taken where it is used, in the last four cycles before 2.2 us, the common mode missed 20 mV at every
@@ -151,11 +163,25 @@ Start-up run stopped after a strobe
 OTA headroom and gain over the corners
    Held at ss_cold and ff_hot alone, the smallest Vds - Vdsat of the OTA devices was -5.6 mV and 3.5 mV, and
    the gain over +-0.2 V was met at ss_cold only (50.4 dB). Swept at every corner in both modes, over input
-   common modes of 0.2 to 0.5 V and output common modes of 0.55 to 0.65 V, the headroom is -117.4 mV at
-   ss_hot (xm5, the PMOS cascode) and -21.9 mV at tt (xm8), and the gain 39.7 dB at ss_hot and 46.9 dB at
-   tt in mode A (bench ``ota_dc``). The cascoded PMOS load at 0.8 V out needs about 0.28 V of a 1.08 V
-   supply in weak inversion (design review F3, V3). No fix yet; ``ota_headroom`` and
-   ``ota_gain_swing_corners`` are pending.
+   common modes of 0.2 to 0.5 V and output common modes of 0.55 to 0.65 V, the headroom was -117.4 mV at
+   ss_hot (xm5, the PMOS cascode) and the gain 39.7 dB at ss_hot and 46.9 dB at tt in mode A (bench
+   ``ota_dc``). Thin-oxide NMOS reach an intrinsic gain of only 15 to 28 at any length at these levels.
+   Fix: thick-oxide NMOS cascodes and sinks (about 40), a wider tail with 0.35u current sources, output
+   branches of about a quarter of the tail, and a cascode bias that tracks 0.8 of the supply. The gain is
+   now 51.3 dB at ss_hot and 54.5 dB at tt in mode A, and at least 54.6 dB in mode B. The headroom is out of
+   reach at the swing's ends: the kit's PMOS Vdsat stays near 127 mV at 85 C even in deep weak inversion,
+   so a 0.85 V output at 1.08 V leaves at best -12 mV for each of xm3 and xm5. Three attempts are recorded
+   in ``signoff/pending``; the best is -24.5 mV (ss_hot, xm5).
+
+Common-mode loop
+   The sinks' 2 um gates put several pF on ``cmc`` behind one unit of sense capacitance per side, so the
+   common-mode loop crossed unity at 22 to 32 MHz (bench ``ota_loop``, tt). The OTA has no ``vbn`` pin, so
+   the split is made inside it: a short part of each sink sits on ``cmc``, and the long part takes ``cmc``
+   through a 60 kohm rppd resistor, which hides its gate above the loop's crossover. With two sense units
+   per side the loop crosses at 85 to 112 MHz (tt, mode A) and its phase margin is at least 80 deg. The
+   thick-oxide cascode inside the ``vbn`` replica's diode loop made the operating point of ``int1_settle``
+   fail in three to five of five trials at ss_cold; a thin-oxide cascode on its own level converges at
+   every corner.
 
 Integrator bench measures
    The first ``int1_settle`` deck measured ``v(u1p,u1n)`` in ``.meas ... find``, which ngspice 45 does not

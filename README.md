@@ -39,79 +39,54 @@ Full scale is the bench reference, refp - refn = 0.6 V about vcm = 0.6 V, a 1.2 
 ## Results
 
 Every figure is from the schematic in transistors (no layout is drawn yet). Only a `signoff run` whose
-last line is `SIGNOFF PASS` is signed off, and nothing here is. Unless a row says otherwise, the figures
-are from the CI run of commit 0988288 (`.ci/run` on a clean clone with an empty HOME, eight cores), read
-from the runs' logs under `build/signoff/tacit_mash/spec/`; the CI run of commit 700c054 gave the same
-conversion figures. Each row names its bench.
+last line is `SIGNOFF PASS` is signed off, and nothing here is. Two sets of runs give the figures below,
+and each row names its own. "CI 687f02b" is `.ci/run` on a clean clone of commit 687f02b with an empty
+HOME; its figures were read from the runs' logs under `build/signoff/tacit_mash/spec/`. The commit after
+it widened the OTA tail from 800u to 1000u, because that run showed `settle_int1` at 0.73 to 0.80 % at
+ss_hot. "sim" marks a `signoff sim` run of the block bench after that change, at the corner named. The
+whole-circuit runs were not repeated after the change.
 
-| row | limit | result | bench, corners |
+| row | limit | result | run |
 |---|---|---|---|
-| DC error, sinc2 average of 256 cycles (`dc_tt`) | 1 % | 0.021 % (-0.28 V), 0.0071 % (0.05 V), 0.016 % (0.23 V) | `conversion`, tt |
-| DC error at the other corners, 64 cycles (`dc_corners`) | 1 % | 0.043 % worst (ss_cold, -0.28 V); every run in the table below | `conversion`, every corner |
-| Power, mode A (`power_a`) | 2 mW | 1.241 to 1.246 mW | `conversion`, tt |
-| Loop residual (`loop_residual`, `loop_residual_corners`) | 0.5 | tt 0.080 worst; 0.280 worst over every corner (ss_cold, 0.23 V) | `conversion` |
-| Unit selection errors (`unit_select`, `unit_select_corners`) | 0 | 0 in every run | `conversion` |
-| Combiner word against the decisions (printed, no row) | 0 | 0 mismatches in every run | `conversion` |
-| Wrong comparator decisions (`decisions`, `decisions_corners`) | 0 | tt 154, 40, 114 in 256 cycles; 9 to 47 in 64 cycles at the other corners: kickback (design review F6, V4) | `conversion` |
-| int1 settling error (`settle_int1`) | 0.5 % | tt 0.0006 %, ss_cold 0.024 %, ss_hot 0.265 %, ff_hot 0.0079 % | `int1_settle`, every corner |
-| int1 settling, 20 mismatch samples (`settle_int1_mismatch`) | 0.5 % | 0.0063 % worst | `int1_settle`, tt |
-| Comparator offset sigma, 40 samples (`comp_offset`) | 10 mV | 4.82 mV (middle), 5.72 mV (outer threshold); stretch 5 mV missed at the outer one | `comp_offset`, tt |
-| OTA differential / CM phase margin (`ota_pm`, `ota_cm_pm`) | 60 / 45 deg | met at every corner in both modes | `ota_loop` |
-| OTA gain over +-0.2 V, outputs at vcm (`ota_gain_swing`) | 50 dB | 50.45 dB (mode A), 52.01 dB (mode B) | `ota_dc`, ss_cold |
-| OTA gain over the common modes of the runs (`ota_gain_swing_corners`) | 50 dB | tt 46.9, ss_cold 48.2, ss_hot 39.7, ff_hot 42.7 dB (mode A); pending | `ota_dc`, every corner |
-| OTA headroom, Vds - Vdsat (`ota_headroom`) | 50 mV | -117.4 mV worst (ss_hot, xm5); tt -21.9 mV (xm8); pending | `ota_dc`, every corner |
-| Gate oxide of the bootstrapped switches (`switch_oxide`) | 1.32 V | ff_hot 1.384 V (xtransfer, pass to gate); tt 1.276, ss_cold 1.181, ss_hot 1.153 V; pending | `oxide`, every corner |
-| Output common modes 2 us after start-up, at their instants (`startup`) | 20 mV | just before the strobe 3.9 to 19.4 mV; at the end of p1 35 to 75 mV (worst U1, ss_hot); pending | `startup`, every corner |
-| Bootstrapped / plain switch resistance (`switch_ron_boot`, `switch_ron_plain`) | 1 / 20 kohm | 402 ohm (ss_hot) / 16.7 kohm (ss_cold) worst | `switch_ron`, ss_cold in CI; tt, ss_hot, ff_hot by `signoff sim`, commit d374c0d |
-| Clock non-overlap (`clk_gap`, `clk_gap_b`), comparator delay (`comp_delay`) | 0.3 ns, 2 ns | met at every corner | `clk_phases`, `comp_delay` |
-| DWA rule, thermometer, drivers, settling (`dwa_rule` ... `dwa_settle`) | 0 errors, 10 ns | met at every corner | `dwa_use` |
-| Planted faults `int2_samples_in_p2`, `dwa_stuck_pointer` | caught | caught | `loop_check`, tt |
+| DC error, sinc2 average of 256 cycles (`dc_tt`) | 1 % | not read: the tt runs had not ended | CI 687f02b, `conversion`, tt |
+| DC error at the other corners, 64 cycles (`dc_corners`) | 1 % | 0.141 % worst (ff_hot, -0.28 V) | CI 687f02b, `conversion` |
+| Power, mode A (`power_a`) | 2 mW | not read: the tt runs had not ended | CI 687f02b, `conversion`, tt |
+| Wrong comparator decisions (`decisions`, `decisions_corners`) | 0 | 0 in every run at ss_cold, ss_hot and ff_hot; tt not read | CI 687f02b, `conversion` |
+| Output common mode as the strobe rises (`common_mode_strobe`) | 20 mV | ff_hot 14.6 to 15.0 mV; ss_cold 19.9 to 22.6 mV, ss_hot 25.2 to 27.0 mV; pending | CI 687f02b, `conversion` |
+| Output common mode at the end of p1 (`common_mode_p1`) | 20 mV | 8.5 mV worst (ss_hot) | CI 687f02b, `conversion` |
+| Largest output excursion from vcm (`output_swing`) | 250 mV | 244 mV worst (ss_hot, -0.28 V) | CI 687f02b, `conversion` |
+| int1 settling error (`settle_int1`) | 0.5 % | tt 0.034 %, ss_cold 0.141 %, ss_hot 0.465 %, ff_hot 0.025 % | sim, `int1_settle`, every corner |
+| OTA gain over +-0.2 V (`ota_gain_swing_corners`) | 50 dB | tt 54.4, ss_cold 56.6, ss_hot 51.2, ff_hot 51.5 dB (mode A); mode B higher | sim, `ota_dc`, every corner |
+| OTA gain, outputs at vcm (`ota_gain_swing`) | 50 dB | 57.3 dB (mode A) | sim, `ota_dc`, ss_cold |
+| OTA headroom, Vds - Vdsat (`ota_headroom`) | 50 mV | -24.5 mV worst (ss_hot, xm5); out of reach, pending with three attempts | sim, `ota_dc`, every corner |
+| OTA differential / CM phase margin (`ota_pm`, `ota_cm_pm`) | 60 / 45 deg | 62.1 deg (ss_cold) / 79.8 deg (ss_cold) worst | sim, `ota_loop`, every corner |
+| Stage-one trip points against nominal (`threshold_accuracy`) | 10 mV | tt 5.7 mV (input common mode 0.55 V), ss_hot 4.5 mV (0.55 V), ss_cold 5.1 mV (0.65 V); the other five cases not run | sim, `comp_threshold` |
+| Gate oxide of the bootstrapped switches (`switch_oxide`) | 1.32 V | ff_hot 1.384 V; pending; the comparators' switches are not covered | commit 0988288, `oxide` |
+| Planted faults `int2_samples_in_p2`, `dwa_stuck_pointer`, `comparator_taps` | caught | not yet judged in CI | `loop_check`, tt |
 
-The conversion bench at every corner and input (16 settling cycles, then 256 measured at tt and 64 at
-the other corners):
+The conversion bench at the corners other than tt (16 settling cycles, then 64 measured):
 
-| corner | input | DC error | loop residual | wrong decisions | power | CPU per cycle |
-|---|---|---|---|---|---|---|
-| tt | -0.28 V | 0.0210 % | 0.080 | 154 | 1.241 mW | 8.40 s |
-| tt | 0.05 V | 0.0071 % | 0.031 | 40 | 1.246 mW | 8.48 s |
-| tt | 0.23 V | 0.0161 % | 0.067 | 114 | 1.245 mW | 8.35 s |
-| ss_cold | -0.28 V | 0.0431 % | 0.241 | 46 | 1.031 mW | 8.45 s |
-| ss_cold | 0.05 V | 0.0041 % | 0.210 | 14 | 1.034 mW | 8.68 s |
-| ss_cold | 0.23 V | 0.0106 % | 0.280 | 36 | 1.032 mW | 8.71 s |
-| ss_hot | -0.28 V | 0.0423 % | 0.239 | 41 | 1.043 mW | 8.14 s |
-| ss_hot | 0.05 V | 0.0285 % | 0.133 | 9 | 1.046 mW | 8.19 s |
-| ss_hot | 0.23 V | 0.0106 % | 0.222 | 35 | 1.044 mW | 8.67 s |
-| ff_hot | -0.28 V | 0.0057 % | 0.114 | 47 | 1.488 mW | 9.12 s |
-| ff_hot | 0.05 V | 0.0041 % | 0.100 | 12 | 1.493 mW | 8.99 s |
-| ff_hot | 0.23 V | 0.0106 % | 0.092 | 33 | 1.490 mW | 8.92 s |
+| corner | input | DC error | wrong decisions | CM at strobe | CM end of p1 | excursion | CPU per cycle |
+|---|---|---|---|---|---|---|---|
+| ss_cold | -0.28 V | 0.0187 % | 0 | 22.6 mV | 5.2 mV | 227 mV | 6.42 s |
+| ss_cold | 0.05 V | 0.0163 % | 0 | 19.9 mV | 2.7 mV | 151 mV | 6.38 s |
+| ss_cold | 0.23 V | 0.0228 % | 0 | 20.5 mV | 3.2 mV | 201 mV | 6.41 s |
+| ss_hot | -0.28 V | 0.0065 % | 0 | 27.0 mV | 8.5 mV | 244 mV | 6.15 s |
+| ss_hot | 0.05 V | 0.0163 % | 0 | 25.2 mV | 6.9 mV | 190 mV | 6.13 s |
+| ss_hot | 0.23 V | 0.0016 % | 0 | 25.2 mV | 6.9 mV | 215 mV | 8.97 s |
+| ff_hot | -0.28 V | 0.1408 % | 0 | 14.8 mV | 4.9 mV | 236 mV | 9.52 s |
+| ff_hot | 0.05 V | 0.0081 % | 0 | 14.6 mV | 4.5 mV | 195 mV | 9.61 s |
+| ff_hot | 0.23 V | 0.0960 % | 0 | 15.0 mV | 4.9 mV | 226 mV | 9.60 s |
 
-The corners other than tt average 64 cycles, because twelve 272-cycle runs do not fit CI. In the
-256-cycle runs of commit 1ab51aa at tt, ss_cold and ss_hot, the 64-cycle sinc2 average of the same run
-differed from the 256-cycle one by at most 0.058 % of the span, and read at most 0.087 % from the input
-(ss_hot, 0.23 V), against the 1 % limit. Every tt run prints the same comparison as `error_64_pct`
-(0.0057, 0.016 and 0.011 % in the runs above).
+A cycle of the whole modulator took 6.1 to 9.6 s of CPU at these corners, with eight to twelve runs
+sharing the eight cores and one ngspice thread per run (`cpu_s_per_cycle`). The CI run of commit 687f02b
+had not ended when its figures were read, so its wall time is not recorded here; the one of commit
+0988288 took 50 minutes, against an aim of 30.
 
-The conversion runs also print the common modes where they are used: U1 and U2 just before the strobe
-sit at 0.579 to 0.599 V, and the OTA inputs at the end of integration at 0.348 to 0.355 V in stage one
-and 0.267 to 0.304 V in stage two (`u1_cm_min_v` to `sum2_cm_max_v`).
-
-### Simulation cost (design review R8, V9)
-
-Each conversion run uses one ngspice thread. The netlist has 1,092 PSP instances, and a cycle of the whole
-modulator takes about 300 accepted time points at a 0.1 ns step limit.
-
-| run | CPU per clock cycle | how measured |
-|---|---|---|
-| tt, whole circuit, machine otherwise quiet | 4.7 s | `loop_check`-length run (48 cycles), commit 1ab51aa with KLU, `time` |
-| tt, in CI | 8.35 to 8.48 s | `conversion`, 272 cycles, `cpu_s_per_cycle` |
-| ss_cold, in CI | 8.45 to 8.71 s | `conversion`, 80 cycles, `cpu_s_per_cycle` |
-| ss_hot, in CI | 8.14 to 8.67 s | `conversion`, 80 cycles, `cpu_s_per_cycle` |
-| ff_hot, in CI | 8.92 to 9.12 s | `conversion`, 80 cycles, `cpu_s_per_cycle` |
-
-The CI figures are with eight or more simulations sharing the eight cores. The CI run of commit 0988288
-took 3,010 s (50 minutes) of wall time on eight cores with every corner in: 2,663 s for the specification
-rows, 339 s for the two planted faults. It ended `SIGNOFF OPEN`, every failing item being in
-`signoff/pending`. The aim of 30 minutes is not met.
+The comparators take their thresholds through a switched-capacitor front end: each side's capacitor
+holds its tap from p1 and the integrator output from the end of p1 until the strobe, with its top plate
+reset to vcm in p1e. Stage two's sampling capacitors return to vcm in p2, and four of its DAC units rest at
+refp in p1, so U1 gives stage two no common-mode charge and stage two's summing nodes stay near 0.35 V.
 
 ## Running it
 
@@ -121,7 +96,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGN
 failing item is listed in `signoff/pending`.
 
 Main job, the whole modulator converting a DC input at the typical corner for 16 settling and 256
-measured cycles (sets up the test venv first; about 25 minutes of one core on a quiet machine):
+measured cycles (sets up the test venv first; about 30 minutes of one core on a quiet machine):
 
     make sim VIN=0.05
 
