@@ -48,26 +48,30 @@ whole-circuit runs were not repeated after the change.
 
 | row | limit | result | run |
 |---|---|---|---|
-| DC error, sinc2 average of 256 cycles (`dc_tt`) | 1 % | not read: the tt runs had not ended | CI 687f02b, `conversion`, tt |
+| DC error, sinc2 average of 256 cycles (`dc_tt`) | 1 % | 0.0172 % (-0.28 V), 0.0074 % (0.05 V), 0.0152 % (0.23 V) | CI 687f02b, `conversion`, tt |
 | DC error at the other corners, 64 cycles (`dc_corners`) | 1 % | 0.141 % worst (ff_hot, -0.28 V) | CI 687f02b, `conversion` |
-| Power, mode A (`power_a`) | 2 mW | not read: the tt runs had not ended | CI 687f02b, `conversion`, tt |
-| Wrong comparator decisions (`decisions`, `decisions_corners`) | 0 | 0 in every run at ss_cold, ss_hot and ff_hot; tt not read | CI 687f02b, `conversion` |
-| Output common mode as the strobe rises (`common_mode_strobe`) | 20 mV | ff_hot 14.6 to 15.0 mV; ss_cold 19.9 to 22.6 mV, ss_hot 25.2 to 27.0 mV; pending | CI 687f02b, `conversion` |
-| Output common mode at the end of p1 (`common_mode_p1`) | 20 mV | 8.5 mV worst (ss_hot) | CI 687f02b, `conversion` |
-| Largest output excursion from vcm (`output_swing`) | 250 mV | 244 mV worst (ss_hot, -0.28 V) | CI 687f02b, `conversion` |
+| Power, mode A (`power_a`) | 2 mW | 1.411 to 1.412 mW | CI 687f02b, `conversion`, tt |
+| Wrong comparator decisions (`decisions`, `decisions_corners`) | 0 | 0 in every run, 256 cycles at tt and 64 elsewhere | CI 687f02b, `conversion` |
+| Output common mode as the strobe rises (`common_mode_strobe`) | 20 mV | ff_hot 14.6 to 15.0 mV; tt 20.6 to 22.1 mV, ss_cold 19.9 to 22.6 mV, ss_hot 25.2 to 27.0 mV; pending | CI 687f02b, `conversion` |
+| Output common mode at the end of p1 (`common_mode_p1`) | 20 mV | 8.5 mV worst (ss_hot); tt 4.1 to 5.6 mV | CI 687f02b, `conversion` |
+| Largest output excursion from vcm (`output_swing`) | 250 mV | 244.1 mV worst (ss_hot, -0.28 V); tt 207 to 244 mV | CI 687f02b, `conversion` |
 | int1 settling error (`settle_int1`) | 0.5 % | tt 0.034 %, ss_cold 0.141 %, ss_hot 0.465 %, ff_hot 0.025 % | sim, `int1_settle`, every corner |
 | OTA gain over +-0.2 V (`ota_gain_swing_corners`) | 50 dB | tt 54.4, ss_cold 56.6, ss_hot 51.2, ff_hot 51.5 dB (mode A); mode B higher | sim, `ota_dc`, every corner |
 | OTA gain, outputs at vcm (`ota_gain_swing`) | 50 dB | 57.3 dB (mode A) | sim, `ota_dc`, ss_cold |
 | OTA headroom, Vds - Vdsat (`ota_headroom`) | 50 mV | -24.5 mV worst (ss_hot, xm5); out of reach, pending with three attempts | sim, `ota_dc`, every corner |
 | OTA differential / CM phase margin (`ota_pm`, `ota_cm_pm`) | 60 / 45 deg | 62.1 deg (ss_cold) / 79.8 deg (ss_cold) worst | sim, `ota_loop`, every corner |
+| Loop residual (`loop_residual`, `loop_residual_corners`) | 0.5 | tt 0.233 worst | CI 687f02b, `conversion` |
 | Stage-one trip points against nominal (`threshold_accuracy`) | 10 mV | tt 5.7 mV (input common mode 0.55 V), ss_hot 4.5 mV (0.55 V), ss_cold 5.1 mV (0.65 V); the other five cases not run | sim, `comp_threshold` |
 | Gate oxide of the bootstrapped switches (`switch_oxide`) | 1.32 V | ff_hot 1.384 V; pending; the comparators' switches are not covered | commit 0988288, `oxide` |
 | Planted faults `int2_samples_in_p2`, `dwa_stuck_pointer`, `comparator_taps` | caught | not yet judged in CI | `loop_check`, tt |
 
-The conversion bench at the corners other than tt (16 settling cycles, then 64 measured):
+The conversion bench at every corner (16 settling cycles, then 256 measured at tt and 64 elsewhere):
 
 | corner | input | DC error | wrong decisions | CM at strobe | CM end of p1 | excursion | CPU per cycle |
 |---|---|---|---|---|---|---|---|
+| tt | -0.28 V | 0.0172 % | 0 | 22.1 mV | 5.6 mV | 244 mV | 9.72 s |
+| tt | 0.05 V | 0.0074 % | 0 | 20.6 mV | 4.1 mV | 207 mV | 9.72 s |
+| tt | 0.23 V | 0.0152 % | 0 | 21.0 mV | 4.5 mV | 228 mV | 9.67 s |
 | ss_cold | -0.28 V | 0.0187 % | 0 | 22.6 mV | 5.2 mV | 227 mV | 6.42 s |
 | ss_cold | 0.05 V | 0.0163 % | 0 | 19.9 mV | 2.7 mV | 151 mV | 6.38 s |
 | ss_cold | 0.23 V | 0.0228 % | 0 | 20.5 mV | 3.2 mV | 201 mV | 6.41 s |
@@ -78,7 +82,7 @@ The conversion bench at the corners other than tt (16 settling cycles, then 64 m
 | ff_hot | 0.05 V | 0.0081 % | 0 | 14.6 mV | 4.5 mV | 195 mV | 9.61 s |
 | ff_hot | 0.23 V | 0.0960 % | 0 | 15.0 mV | 4.9 mV | 226 mV | 9.60 s |
 
-A cycle of the whole modulator took 6.1 to 9.6 s of CPU at these corners, with eight to twelve runs
+A cycle of the whole modulator took 6.1 to 9.7 s of CPU at these corners, with eight to twelve runs
 sharing the eight cores and one ngspice thread per run (`cpu_s_per_cycle`). The CI run of commit 687f02b
 had not ended when its figures were read, so its wall time is not recorded here; the one of commit
 0988288 took 50 minutes, against an aim of 30.
