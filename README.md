@@ -61,6 +61,7 @@ whole-circuit runs were not repeated after the change.
 | OTA headroom, Vds - Vdsat (`ota_headroom`) | 50 mV | -24.5 mV worst (ss_hot, xm5); out of reach, pending with three attempts | sim, `ota_dc`, every corner |
 | OTA differential / CM phase margin (`ota_pm`, `ota_cm_pm`) | 60 / 45 deg | 62.1 deg (ss_cold) / 79.8 deg (ss_cold) worst | sim, `ota_loop`, every corner |
 | Loop residual (`loop_residual`, `loop_residual_corners`) | 0.5 | tt 0.233 worst | CI 687f02b, `conversion` |
+| Comparator offset sigma, 40 samples (`comp_offset`) | 10 mV | 6.97 mV (middle), 6.92 mV (outer threshold); stretch 5 mV missed | CI 687f02b, `comp_offset`, tt |
 | Stage-one trip points against nominal (`threshold_accuracy`) | 10 mV | tt 5.7 mV (input common mode 0.55 V), ss_hot 4.5 mV (0.55 V), ss_cold 5.1 mV (0.65 V); the other five cases not run | sim, `comp_threshold` |
 | Gate oxide of the bootstrapped switches (`switch_oxide`) | 1.32 V | ff_hot 1.384 V; pending; the comparators' switches are not covered | commit 0988288, `oxide` |
 | Planted faults `int2_samples_in_p2`, `dwa_stuck_pointer`, `comparator_taps` | caught | not yet judged in CI | `loop_check`, tt |
