@@ -11,16 +11,18 @@ rclk clk_source clk 50
 
 xdut clk p1 p1b p1e p1eb p2 p2b p2e p2eb strobe dclk vdd 0 clkgen
 
-* switch, cmfb and dac driver loads
+* switch, cmfb and dac driver loads; p1e carries int2's 12u top-plate switches
 xl1 p1 0 cparasitic c=600f
 xl2 p1b 0 cparasitic c=300f
-xl3 p1e 0 cparasitic c=400f
+xl3 p1e 0 cparasitic c=430f
 xl4 p1eb 0 cparasitic c=200f
 xl5 p2 0 cparasitic c=800f
 xl6 p2b 0 cparasitic c=300f
 xl7 p2e 0 cparasitic c=400f
 xl8 p2eb 0 cparasitic c=200f
-xl9 strobe 0 cparasitic c=150f
+* strobe: ten comparators, each with two 8u/0.5u dummy channels (about 50 fF each while on), a 1.5u/0.5u
+* tail and four reset gates
+xl9 strobe 0 cparasitic c=1.1p
 xl10 dclk 0 cparasitic c=100f
 
 .control

@@ -239,7 +239,10 @@ def figures(waves, events, vin, vdd, count):
     if strobes.size < count + 2:
         fail(f"{strobes.size} strobes, fewer than the {count + 2} needed")
     window = strobes[-count:]
-    held = window - 50e-12
+    # the integrators are read 50 ps before each strobe leaves ground: the strobe moves U1 and U2 through the
+    # comparators from its first tens of millivolts, and they are held from the end of integration until then
+    starts = measure.edge_starts(time, waves["xdut.strobe"], vdd)
+    held = starts[np.searchsorted(starts, window - PERIOD / 2)] - 50e-12
     decided = window + 0.75 * PERIOD
 
     u1 = measure.sample(time, waves["xdut.u1p"] - waves["xdut.u1n"], held)
@@ -272,11 +275,9 @@ def figures(waves, events, vin, vdd, count):
     modes = {"u1_cm": mean("xdut.u1", held), "u2_cm": mean("xdut.u2", held),
              "sum1_cm": mean("xdut.xint1.x", ends[before]), "sum2_cm": mean("xdut.xint2.x", ends[before])}
 
-    # output common modes against vcm as the strobe starts to rise (10 % of vdd, before the comparators draw
-    # charge) and where stage two samples U1 (the fall of p1e)
+    # output common modes against vcm where the comparators take U1 and U2 (held, before the strobe's own
+    # coupling) and where stage two samples U1 (the fall of p1e)
     start, stop = window[0], window[-1] + PERIOD
-    rising = measure.crossings(time, waves["xdut.strobe"], 0.1 * vdd)
-    rising = rising[np.searchsorted(rising, window - PERIOD / 2)]
     sampled = measure.crossings(time, waves["xdut.p1e"], vdd / 2, rising=False)
     sampled = sampled[(sampled > start) & (sampled < stop)]
     if sampled.size < count - 1:
@@ -302,7 +303,7 @@ def figures(waves, events, vin, vdd, count):
         "word_mismatches": int(np.sum(word[2:] != expected)),
         "u1_peak_v": float(np.abs(u1).max()),
         "u2_peak_v": float(np.abs(u2).max()),
-        "cm_strobe_mv": cm_error(rising),
+        "cm_strobe_mv": cm_error(held),
         "cm_p1_mv": cm_error(sampled),
         "excursion_mv": 1e3 * measure.excursion(time, outputs, start, stop, VCM),
     } | {f"{name}_{end}_v": float(pick(level)) for name, level in modes.items() for end, pick in (("min", np.min), ("max", np.max))}

@@ -3,8 +3,12 @@ bootstrapped switch gate oxide over the input range, on the clock generator's ow
 .include ../cells/clkgen.spice
 .include ../cells/ladder.spice
 .include ../cells/bootswitch.spice
+.include ../cells/strongarm.spice
 
 .param period=25n
+* 1 Tohm from every node to ground, without which the operating point with the comparator fails at ss_cold
+* (gmin and source stepping both end in nan at the clock generator)
+.option rshunt=1e12
 
 vdd vdd 0 {vdd}
 * the switches' substrate pin, kept as a node so that the control section can read it like any other
@@ -36,17 +40,23 @@ xt1n t1n p1e vcmi vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.
 xu1p t1p p2e sum1 vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xu1n t1n p2e sum1 vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
-* stage two's switches on u1: cs2 = 16 cu, bottom plates to refn through 10u in p2
+* stage two's switches on u1: cs2 = 16 cu, bottom plates to vcm in p2 through bootstrapped switches, as in int2
 xs2p a2p b2p p1 p1b vdd vss bootswitch
 xs2n a2n b2n p1 p1b vdd vss bootswitch
-xr2p b2p p2 refn vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xr2n b2n p2 refn vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xs3p a3p b2p p2 p2b vdd vss bootswitch
+xs3n a3n b2n p2 p2b vdd vss bootswitch
 xc2p t2p b2p cap_cmim w=5.8u l=5.8u m=16
 xc2n t2n b2n cap_cmim w=5.8u l=5.8u m=16
-xt2p t2p p1e vcmi vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xt2n t2n p1e vcmi vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xt2p t2p p1e vcmi vss sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xt2n t2n p1e vcmi vss sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
 xu2p t2p p2e sum2 vss sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
 xu2n t2n p2e sum2 vss sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+
+* one comparator of stage one on the outer taps, its front end's bootstrapped switches on the swept input
+* and its tail on the clock generator's strobe; the latch drives one gate of the dwa logic
+xcmp acp acn tap9 tap7 p1 p1e strobe q qb vcm vdd vss strongarm
+xwq q vss cparasitic c=5f
+xwqb qb vss cparasitic c=5f
 
 * summing nodes at their levels at the end of integration; a floating top plate in p2 would throw the
 * bottom plate up by the whole sampled step when p1e closes
@@ -85,12 +95,23 @@ rin1p in1p_s a1p 50
 rin1n in1n_s a1n 50
 rin2p in1p_s a2p 50
 rin2n in1n_s a2n 50
+rincp in1p_s acp 50
+rincn in1n_s acn 50
+* the p2 switches of stage two take vcm, each through the 100 ohm of the vcm source
+vvcm3 vcm3_s 0 0.6
+rin3p vcm3_s a3p 100
+rin3n vcm3_s a3n 100
 
 .save v(vdd) v(vss) v(p1) v(p1b)
 + v(a1p) v(b1p) v(xs1p.gate) v(xs1p.top) v(xs1p.bottom) v(xs1p.pass) v(xs1p.guard)
 + v(a1n) v(b1n) v(xs1n.gate) v(xs1n.top) v(xs1n.bottom) v(xs1n.pass) v(xs1n.guard)
 + v(a2p) v(b2p) v(xs2p.gate) v(xs2p.top) v(xs2p.bottom) v(xs2p.pass) v(xs2p.guard)
 + v(a2n) v(b2n) v(xs2n.gate) v(xs2n.top) v(xs2n.bottom) v(xs2n.pass) v(xs2n.guard)
++ v(p2) v(p2b) v(a3p) v(xs3p.gate) v(xs3p.top) v(xs3p.bottom) v(xs3p.pass) v(xs3p.guard)
++ v(a3n) v(xs3n.gate) v(xs3n.top) v(xs3n.bottom) v(xs3n.pass) v(xs3n.guard)
++ v(acp) v(acn) v(xcmp.ba) v(xcmp.bb) v(xcmp.p1d) v(xcmp.p1n)
++ v(xcmp.sga) v(xcmp.sta) v(xcmp.sba) v(xcmp.spa) v(xcmp.sda)
++ v(xcmp.sgb) v(xcmp.stb) v(xcmp.sbb) v(xcmp.spb) v(xcmp.sdb)
 
 .control
 * short steps, so that the peaks of the gate edges fall on time points
@@ -104,24 +125,58 @@ let oxide_max_v = 0
 let bulk_max_v = 0
 set oxide_where = "none"
 set bulk_where = "none"
-let device_max = vector(10)*0
+let device_max = vector(19)*0
 
-foreach side 1p 1n 2p 2n
-  set sw = xs{$side}
-  * device, polarity, drain, gate, source, bulk
-  set table = ( xmain 1 a{$side} {$sw}.gate b{$side} vss
-  + xground 1 {$sw}.bottom p1b vss vss
-  + xcharge -1 {$sw}.top {$sw}.gate vdd {$sw}.top
-  + xtransfer -1 {$sw}.gate {$sw}.pass {$sw}.top {$sw}.top
-  + xinput 1 {$sw}.bottom {$sw}.gate a{$side} vss
-  + xpassup -1 {$sw}.pass p1 vdd vdd
-  + xpassstart 1 {$sw}.pass p1 {$sw}.bottom vss
-  + xpasstrack 1 {$sw}.pass {$sw}.gate {$sw}.bottom vss
-  + xguard 1 {$sw}.gate vdd {$sw}.guard vss
-  + xdischarge 1 {$sw}.guard p1b vss vss )
+* the integrators' switches first (ten devices each, the last two on p2), then the comparator's two
+* (nine devices each, counted from index 10 on)
+set ons = ( p1 p1 p1 p1 p2 p2 )
+set offs = ( p1b p1b p1b p1b p2b p2b )
+set bottoms = ( b1p b1n b2p b2n b2p b2n )
+let which = 0
+foreach side 1p 1n 2p 2n 3p 3n ca cb
+  let which = which + 1
+  if which < 7
+    set sw = xs{$side}
+    set on = $ons[$&which]
+    set onb = $offs[$&which]
+    set out = $bottoms[$&which]
+    * device, polarity, drain, gate, source, bulk
+    set table = ( xmain 1 a{$side} {$sw}.gate $out vss
+    + xground 1 {$sw}.bottom $onb vss vss
+    + xcharge -1 {$sw}.top {$sw}.gate vdd {$sw}.top
+    + xtransfer -1 {$sw}.gate {$sw}.pass {$sw}.top {$sw}.top
+    + xinput 1 {$sw}.bottom {$sw}.gate a{$side} vss
+    + xpassup -1 {$sw}.pass $on vdd vdd
+    + xpassstart 1 {$sw}.pass $on {$sw}.bottom vss
+    + xpasstrack 1 {$sw}.pass {$sw}.gate {$sw}.bottom vss
+    + xguard 1 {$sw}.gate vdd {$sw}.guard vss
+    + xdischarge 1 {$sw}.guard $onb vss vss )
+    let last = 60
+    let index = 0
+  else
+    * side a takes acp onto ba, side b acn onto bb
+    set sw = xcmp
+    if which = 7
+      set x = a
+      set input = acp
+    else
+      set x = b
+      set input = acn
+    end
+    set table = ( xsm 1 {$sw}.b$x {$sw}.sg$x $input vss
+    + xsg 1 {$sw}.sb$x {$sw}.p1d vss vss
+    + xsh -1 {$sw}.st$x {$sw}.sg$x vdd {$sw}.st$x
+    + xst -1 {$sw}.sg$x {$sw}.sp$x {$sw}.st$x {$sw}.st$x
+    + xsi 1 {$sw}.sb$x {$sw}.sg$x $input vss
+    + xsu -1 {$sw}.sp$x {$sw}.p1n vdd vdd
+    + xss 1 {$sw}.sp$x {$sw}.p1n {$sw}.sb$x vss
+    + xsq 1 {$sw}.sg$x vdd {$sw}.sd$x vss
+    + xsx 1 {$sw}.sd$x {$sw}.p1d vss vss )
+    let last = 54
+    let index = 10
+  end
   let k = 1
-  let index = 0
-  while k < 60
+  while k < last
     let k1 = k + 1
     let k2 = k + 2
     let k3 = k + 3
@@ -161,9 +216,9 @@ foreach side 1p 1n 2p 2n
       end
       let at_peak = stress ge (peak - 1u)
       let peak_ns = 1e9 * vecmax(time * at_peak)
-      let peak_input = vecmax(v(a{$side}) * at_peak)
       let peak_p1 = vecmax(v(p1) * at_peak)
-      set oxide_where = "$dev of $sw, $pair, at $&peak_ns ns, input $&peak_input, p1 at $&peak_p1"
+      let peak_p2 = vecmax(v(p2) * at_peak)
+      set oxide_where = "$dev of $sw (side $side), $pair, at $&peak_ns ns, p1 at $&peak_p1, p2 at $&peak_p2"
     end
     let gate_bulk = vecmax(abs(vgb))
     if gate_bulk > bulk_max_v
@@ -182,6 +237,11 @@ let index = 0
 foreach dev xmain xground xcharge xtransfer xinput xpassup xpassstart xpasstrack xguard xdischarge
   let peak = device_max[index]
   echo "oxide_{$dev}_v = $&peak"
+  let index = index + 1
+end
+foreach dev xsm xsg xsh xst xsi xsu xss xsq xsx
+  let peak = device_max[index]
+  echo "oxide_comparator_{$dev}_v = $&peak"
   let index = index + 1
 end
 .endc

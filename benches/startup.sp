@@ -57,8 +57,10 @@ rrst rst_s rst_n 50
 .tran 100p 2.2u 0 0.1n
 
 * common modes at their instants of use, last four cycles before ramp + 2 us
-* The comparators and stage two read U1 and U2 as the strobe starts to rise, so they are taken at 10 % of the
-* supply, before the kickback. int2's top plates open on p1e, so its sample of U1 is taken where p1e falls.
+* The comparators read U1 and U2 at the strobe, and the strobe moves both through the comparators from its
+* first tens of millivolts, so they are taken 50 ps before the strobe leaves ground: its 10 % to 50 % segment
+* extended back to 0 V (tacit_mash.measure.edge_starts does the same for the conversion bench).
+* int2's top plates open on p1e, so its sample of U1 is taken where p1e falls.
 * The measures sit in the control section because a par() measure makes a B source that .save drops.
 .control
 run
@@ -69,8 +71,17 @@ let half = supply / 2
 let start = finish - 4.25 * period
 
 foreach edge 1 2 3 4
-  meas tran cm1_strobe_$edge find cm1v when v(xdut.strobe)=$&low rise=$edge td=$&start
-  meas tran cm2_strobe_$edge find cm2v when v(xdut.strobe)=$&low rise=$edge td=$&start
+  meas tran low_$edge when v(xdut.strobe)=$&low rise=$edge td=$&start
+  meas tran half_$edge when v(xdut.strobe)=$&half rise=$edge td=$&start
+  unlet held
+  let rising = half_$edge - low_$edge
+  if rising > 0
+    if rising < 2n
+      let held = low_$edge - rising / 4 - 50p
+    end
+  end
+  meas tran cm1_strobe_$edge find cm1v at=$&held
+  meas tran cm2_strobe_$edge find cm2v at=$&held
   meas tran cm1_p1_$edge find cm1v when v(xdut.p1e)=$&half fall=$edge td=$&start
   meas tran cm2_p1_$edge find cm2v when v(xdut.p1e)=$&half fall=$edge td=$&start
 end

@@ -34,8 +34,9 @@ xdn6 tn gb6n refp refn vdd vss dac_unit
 xdn7 tn gb7n refp refn vdd vss dac_unit
 xdn8 tn gb8n refp refn vdd vss dac_unit
 
-xrp tp p1e vcmi vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xrn tn p1e vcmi vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 12u as for p2e: 1.25 pF of top plates, which 4u left 2 % short of vcmi at the end of p1 at ss_cold
+xrp tp p1e vcmi vss sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xrn tn p1e vcmi vss sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
 * 12u: 1.25 pF of top plates at 0.25 V
 xtp tp p2e xn vss sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
 xtn tn p2e xp vss sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u

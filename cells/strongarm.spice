@@ -55,8 +55,10 @@ xsca sta sba cap_cmim w=8.2u l=8.2u  $ 0.1 pf, ten times the gate node, so the g
 xscb stb sbb cap_cmim w=8.2u l=8.2u
 xsga sba p1d vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xsgb sbb p1d vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsha sta sga vdd sta sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xshb stb sgb vdd stb sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 3u holds the top plate at vdd while the gate starts to rise; with 1u the floating bottom plate fell
+* 0.16 V below ground and the pass devices saw 1.36 V at tt (oxide bench)
+xsha sta sga vdd sta sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xshb stb sgb vdd stb sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * while on, each capacitor sits between its signal and its gate
 xsta sga spa sta sta sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -260,21 +260,27 @@ corners they skipped, and the whole circuit was run for 8 to 80 cycles at every 
        near 0.35 V. A short part of each OTA sink carries the common-mode loop, which now crosses at 85 to
        112 MHz (tt, mode A).
      - Rows ``common_mode_strobe`` and ``common_mode_p1`` (U1's and U2's common modes within 20 mV of vcm
-       as the strobe starts to rise and at the end of p1) and ``output_swing`` (no output beyond vcm +-
-       0.25 V), from the conversion runs at every corner; ``startup``.
+       50 ps before the strobe leaves ground and at the end of p1) and ``output_swing`` (no output beyond
+       vcm +- 0.25 V), from the conversion runs at every corner; ``startup``.
    * - V6
      - ``int1_settle`` failed at ff_hot only through its fixed CMFB preset, and sampled U1 at the strobe;
        ``startup`` averaged the common mode over a whole cycle.
      - medium
      - ``int1_settle`` takes its presets from the bias block's operating point at each corner and samples
        at the fall of p2e; ``startup`` takes the common modes just before the strobe and at the end of p1.
-     - Rows ``settle_int1`` (met at every corner, 0.265 % worst at ss_hot) and ``startup`` (pending,
-       35 to 75 mV at the end of p1).
+       "Just before the strobe" was first the strobe's 10 % crossing, which with the comparators' dummy
+       channels lies inside their coupling; the conversion bench and ``startup`` now read U1 and U2 50 ps
+       before the strobe leaves ground (design failures, "Common modes read inside the strobe").
+     - Rows ``settle_int1`` (every corner), ``startup`` and ``loop_residual_corners``.
    * - V7
      - The bootstrapped switch puts 1.355 V across a gate oxide at ff_hot, above the 1.32 V supply maximum.
      - medium
-     - Open for the circuit work.
-     - Row ``switch_oxide`` (bench ``oxide``, every corner), pending: 1.384 V at ff_hot.
+     - A charging PMOS that holds the top plate while the gate rises, in the integrators' switch (6u) and
+       the comparators' (3u). At ff_hot the supply is the limit itself, so any device resting with its gate
+       at one rail and a terminal at the other is at 1.32 V before an edge kicks it; three attempts are
+       recorded (design failures, "Bootstrapped switch oxide at turn-on").
+     - Row ``switch_oxide`` (bench ``oxide``: both integrators' six switches and one comparator's two, every
+       corner), pending at ff_hot only.
    * - V8
      - A wrong stage-two decision, V1m taken from comparators 3, 5 and 7, and the word weighting, sampling
        instants and power signs of the conversion bench passed every test.

@@ -183,6 +183,30 @@ Common-mode loop
    fail in three to five of five trials at ss_cold; a thin-oxide cascode on its own level converges at
    every corner.
 
+Loop residual read inside the strobe, and stage two short of U1
+   The CI run of commit 1e0e35e missed ``loop_residual_corners`` at ss_cold (0.619 at -0.28 V; the run of
+   687f02b had 0.685 there and 0.512 at 0.23 V). Two causes, read off those runs' waves. The bench read U1
+   and U2 50 ps before the strobe's 50 % crossing, 0.2 to 0.4 ns into its edge, where the comparators'
+   coupling had already moved U1 by up to 13 mV; read where the strobe leaves ground, the worst fell to
+   0.32 (ss_cold) and 0.033 (tt). The rest was stage two's: within each decision value its step took only
+   94 to 95 % of U1 at the slow corners (99.3 % at tt), because int2's 4u top-plate switches left its
+   1.25 pF of top plates about 2 % of the p1 kick short of vcmi at the end of p1 at ss_cold. Fix: the
+   integrators are read 50 ps before the strobe leaves ground (``tacit_mash.measure.edge_starts``), and
+   int2's top-plate switches to vcmi are 12u like those to the summing nodes. Stage two then takes 98.9 %
+   of U1 and 98.9 % of its DAC step, and the residual at ss_cold, -0.28 V, is 0.041 (24-cycle run of the
+   whole modulator with its nodeset, 20 cycles measured).
+
+Common modes read inside the strobe
+   ``common_mode_strobe`` and ``startup`` took the common modes at the strobe's 10 % crossing, meant as
+   before the comparators draw charge. The dummy channels on the comparators' gates couple the strobe into
+   U1 from its first tens of millivolts: U1's common mode is 7 to 12 mV from vcm just before the edge, 20 to
+   27 mV at 10 % and up to 59 mV 0.2 ns later (conversion runs of commit 687f02b, ss_hot). So both rows
+   measured the comparators' own coupling, which ``threshold_accuracy`` already judges. Fix: both take the
+   common modes 50 ps before the strobe leaves ground (its 10 % to 50 % segment extended back to 0 V). Read
+   so, the runs of 687f02b give 4.0 to 10.9 mV at tt and the slow corners and 17.4 mV at ff_hot, where
+   p2e's fall 0.36 ns before the strobe has pulled U2 down 17 to 20 mV; ``startup`` at ss_hot gives
+   9.0 mV (was 25.1 mV).
+
 Integrator bench measures
    The first ``int1_settle`` deck measured ``v(u1p,u1n)`` in ``.meas ... find``, which ngspice 45 does not
    accept there, so every figure failed. Fix: ``par('v(u1p)-v(u1n)')``.
@@ -247,7 +271,19 @@ Bootstrapped switch oxide at turn-on
    at vdd while the gate rises, and a 0.5u transfer PMOS. The ``oxide`` bench, with all four switches on the
    clock generator's own edges, still finds 1.384 V at ff_hot across the transfer PMOS (between ``pass``
    and the gate) at the rising edge of p1 with a 0.9 V input, and 1.38 to 1.41 V at the crossed corners
-   with the high supply. It stays open in ``switch_oxide``.
+   with the high supply. It stays open in ``switch_oxide``. At ff_hot every device that rests with its gate
+   at one rail and a terminal at the other already sees 1.32 V, and the clock edges kick the resting nodes
+   by 20 to 60 mV (``p1b`` itself reaches 1.345 V); three attempts on the switch (a 13 fF MIM capacitor from
+   ``pass`` to the bottom plate: 1.361 V; also ``xground`` and ``xdischarge`` halved: 1.350 V; a 30 fF
+   capacitor: 1.345 V, where the worst device became ``xground`` from the clock line alone) did not reach
+   1.32 V and were not kept.
+
+Comparator front-end switch oxide
+   Once the ``oxide`` bench took one comparator's bootstrapped switches too, they showed 1.359 V at tt
+   (``xss``, gate to the bootstrap capacitor's bottom plate): with a 1u charging PMOS the top plate sagged as
+   the gate rose and the floating bottom plate fell about 0.16 V below ground, the fault that the
+   integrators' switch had shown at ff_hot. Fix: a 3u charging PMOS (1.292 V at tt, 1.241 V at ss_cold,
+   1.188 V at ss_hot; 1.399 V at ff_hot, open with the integrators' switches in ``switch_oxide``).
 
 Clocks and logic
 ----------------

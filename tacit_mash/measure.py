@@ -123,6 +123,23 @@ def crossings(time, wave, level, rising=True):
     return time[edges] + fraction * (time[edges + 1] - time[edges])
 
 
+def edge_starts(time, wave, vdd):
+    """Where each rising edge of a clock leaves ground: its 10 % to 50 % segment extended back to 0 V.
+
+    The strobe couples into the comparators' inputs from its first tens of millivolts, so a level crossing alone
+    lies inside that coupling; the extended segment lies before it at any edge rate.
+    """
+    low, half = crossings(time, wave, 0.1 * vdd), crossings(time, wave, 0.5 * vdd)
+    if low.size == 0:
+        raise MeasureError("the clock has no rising edge")
+    after = np.searchsorted(half, low)
+    if after[-1] >= half.size:
+        low, after = low[:-1], after[:-1]
+    if low.size == 0 or np.any(np.diff(after) != 1) or np.any(half[after] - low <= 0):
+        raise MeasureError("the clock's rising edges do not each pass 10 % and then 50 % of the supply")
+    return low - (half[after] - low) / 4
+
+
 def sample(time, wave, instants):
     time, instants = np.asarray(time, float), np.asarray(instants, float)
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):

@@ -22,8 +22,12 @@ def held_between(time, starts, values):
     return np.where(index < 0, values[0], values[np.clip(index, 0, None)])
 
 
-def bench_run(vin, count, late_word=False, wrong_unit=None, cm_dip=(0.0, 0.0)):
-    """Waves and events of an ideal modulator as the conversion deck saves them, strobes at 20.05 ns + n T."""
+def bench_run(vin, count, late_word=False, wrong_unit=None, cm_dip=(0.0, 0.0), strobe_rise=0.0):
+    """Waves and events of an ideal modulator as the conversion deck saves them, strobes at 20.05 ns + n T.
+
+    With strobe_rise the strobe rises linearly over that time, and the outputs are kicked (50 mV of common mode,
+    0.1 V differential) from 20 ps after it leaves ground, as the comparators' coupling does.
+    """
     cycles = count + 6
     u1, u2, t, s, y = ideal_loop(vin, cycles)
     yls = measure.words(t, s)[4]
@@ -33,7 +37,8 @@ def bench_run(vin, count, late_word=False, wrong_unit=None, cm_dip=(0.0, 0.0)):
 
     # strobe and end of integration
     phase = (time[:, None] - strobes[None, :])
-    waves["xdut.strobe"] = VDD * np.any((phase > 0) & (phase < STROBE_HIGH), axis=1)
+    rise = np.clip(phase / strobe_rise, 0, 1) if strobe_rise else (phase > 0)
+    waves["xdut.strobe"] = VDD * np.max(np.where((phase > 0) & (phase < STROBE_HIGH), rise, 0), axis=1)
     waves["xdut.p2e"] = VDD * np.any((phase > -12e-9) & (phase < -1e-9), axis=1)
     waves["xdut.p1e"] = VDD * np.any((phase > 3e-9) & (phase < 12.5e-9), axis=1)
 
@@ -42,9 +47,10 @@ def bench_run(vin, count, late_word=False, wrong_unit=None, cm_dip=(0.0, 0.0)):
     upset = np.any((phase > 0.1e-9) & (phase < 15e-9), axis=1)
     ending_p1 = np.any((phase > 11.5e-9) & (phase < 13e-9), axis=1)
     for name, values, mode, dip in (("xdut.u1", u1, 0.59, cm_dip[0]), ("xdut.u2", u2, 0.61, cm_dip[1])):
-        differential = held_between(time, strobes - PERIOD + 15e-9, values) + 0.3 * upset
-        waves[f"{name}p"] = mode + dip * ending_p1 + differential / 2
-        waves[f"{name}n"] = mode + dip * ending_p1 - differential / 2
+        kick = np.any((phase > 20e-12) & (phase < 2e-9), axis=1) if strobe_rise else np.zeros(time.size)
+        differential = held_between(time, strobes - PERIOD + 15e-9, values) + 0.3 * upset + 0.1 * kick
+        waves[f"{name}p"] = mode + dip * ending_p1 + 0.05 * kick + differential / 2
+        waves[f"{name}n"] = mode + dip * ending_p1 + 0.05 * kick - differential / 2
 
     # summing nodes at 0.355 and 0.25 V when integration ends, lower elsewhere
     ending = np.any((phase > -1.5e-9) & (phase < 0), axis=1)
@@ -100,6 +106,16 @@ def test_figures_of_an_ideal_loop(vin):
     assert values["u1_cm_min_v"] == pytest.approx(0.59) and values["u2_cm_max_v"] == pytest.approx(0.61)
     assert values["sum1_cm_min_v"] == pytest.approx(0.355) and values["sum2_cm_max_v"] == pytest.approx(0.25)
     assert values["cm_strobe_mv"] == pytest.approx(10) and values["cm_p1_mv"] == pytest.approx(10)
+
+
+@pytest.mark.parametrize("rise", [0.4e-9, 1.2e-9])
+def test_figures_read_the_integrators_before_the_strobe_moves_them(rise):
+    waves, events = bench_run(0.05, 16, strobe_rise=rise)
+    values = conversion.figures(waves, events, 0.05, VDD, 16)
+    assert values["loop_residual"] < 1e-9
+    assert values["decision_errors"] == 0
+    assert values["cm_strobe_mv"] == pytest.approx(10)
+    assert values["u1_cm_max_v"] == pytest.approx(0.59)
 
 
 @pytest.mark.parametrize("dip, strobe_mv, p1_mv", [((-0.03, 0.0), 10, 40), ((0.0, 0.025), 10, 35)])

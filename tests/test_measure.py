@@ -57,6 +57,41 @@ def test_crossings_rising_and_falling():
     assert measure.crossings(time, wave, 0.25, rising=False).tolist() == pytest.approx([2.75])
 
 
+def clock(edges, vdd=1.2, stop=50.0):
+    """Trapezoidal clock from (start, rise, fall start, fall) tuples, in ns, sampled every 1 ps."""
+    time = np.arange(0.0, stop, 0.001)
+    wave = np.zeros_like(time)
+    for start, rise, down, fall in edges:
+        wave = np.maximum(wave, vdd * np.clip(np.minimum((time - start) / rise, (down + fall - time) / fall), 0, 1))
+    return time, wave
+
+
+def test_edge_starts_of_linear_edges_of_two_rates():
+    # edges start at 10 and 30 ns, one four times steeper; the falls at 20 and 40 ns are not edges
+    time, wave = clock([(10.0, 1.0, 20.0, 0.2), (30.0, 0.25, 40.0, 2.0)])
+    assert measure.edge_starts(time, wave, 1.2).tolist() == pytest.approx([10.0, 30.0], abs=2e-3)
+
+
+def test_edge_starts_lie_before_the_ten_percent_crossing_of_a_rounded_edge():
+    time = np.arange(0.0, 20.0, 0.001)
+    wave = 1.2 * np.clip((time - 5.0) / 2.0, 0, 1) ** 2
+    (start,) = measure.edge_starts(time, wave, 1.2)
+    assert start < measure.crossings(time, wave, 0.12)[0] - 0.1
+    assert start > 5.0
+
+
+def test_edge_starts_drop_an_edge_cut_off_by_the_end_of_the_run():
+    time, wave = clock([(10.0, 1.0, 20.0, 1.0), (49.5, 1.0, 60.0, 1.0)])
+    assert measure.edge_starts(time, wave, 1.2).tolist() == pytest.approx([10.0], abs=2e-3)
+
+
+@pytest.mark.parametrize("wave", [np.zeros(1000), np.r_[np.zeros(300), np.full(100, 0.3), np.zeros(300),
+                                                        np.linspace(0, 1.2, 100), np.full(200, 1.2)]])
+def test_edge_starts_reject_no_edge_or_a_glitch(wave):
+    with pytest.raises(MeasureError):
+        measure.edge_starts(np.arange(wave.size) * 1e-3, wave, 1.2)
+
+
 def test_sample_outside_run_fails():
     with pytest.raises(MeasureError):
         measure.sample([0.0, 1.0], [0.0, 1.0], [1.5])
