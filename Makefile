@@ -2,7 +2,7 @@ CONFIG := signoff/tacit_mash.toml
 VIN ?= 0.05
 CORNER ?= tt
 
-.PHONY: all setup sim test pytest signoff nodeset crossed clean
+.PHONY: all setup sim test pytest signoff layout picture nodeset crossed clean
 
 all: test
 
@@ -40,10 +40,28 @@ crossed:
 	  signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 $$at --out build/crossed/$$bench.$$corner; \
 	done; done
 
+# int1 drawn by its script, and the netlist that LVS compares with it
+PDK_ROOT ?= /opt/pdk
+LAYOUT_SOURCES := $(wildcard layout/*.py)
+INT1_CELLS := cells/int1.spice cells/ota.spice cells/cmfb.spice cells/bootswitch.spice cells/dac_unit.spice
+
+layout: build/gds/int1.gds build/lvs/int1.spice
+
+build/gds/int1.gds: $(LAYOUT_SOURCES)
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout INT1_GDS=$@ klayout -zz -r layout/int1.py
+
+build/lvs/int1.spice: layout/lvs_netlist.py $(INT1_CELLS)
+	python3 layout/lvs_netlist.py cells/int1.spice $@
+
+# the committed picture of the drawn int1
+picture: build/gds/int1.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout INT1_GDS=$< INT1_PNG=doc/int1_layout.png klayout -zz -r layout/picture.py
+
 pytest: setup
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config; \

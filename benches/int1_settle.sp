@@ -44,8 +44,8 @@ xb2p vcm c2p p2 p2b vdd 0 bootswitch
 xb2n vcm c2n p2 p2b vdd 0 bootswitch
 xc2p t2p c2p cap_cmim w=5.8u l=5.8u m=16
 xc2n t2n c2n cap_cmim w=5.8u l=5.8u m=16
-xr2p t2p p1e vcmi 0 sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xr2n t2n p1e vcmi 0 sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xr2p t2p p1e vcmi 0 sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xr2n t2n p1e vcmi 0 sg13_lv_nmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
 xt1 u1p u1n tap5 tap11 p1 p1e strobe t1 tq1 vcm vdd 0 strongarm
 xt2 u1p u1n tap6 tap10 p1 p1e strobe t2 tq2 vcm vdd 0 strongarm
 xt3 u1p u1n tap7 tap9 p1 p1e strobe t3 tq3 vcm vdd 0 strongarm

@@ -55,10 +55,11 @@ xsca sta sba cap_cmim w=8.2u l=8.2u  $ 0.1 pf, ten times the gate node, so the g
 xscb stb sbb cap_cmim w=8.2u l=8.2u
 xsga sba p1d vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xsgb sbb p1d vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* 3u holds the top plate at vdd while the gate starts to rise; with 1u the floating bottom plate fell
-* 0.16 V below ground and the pass devices saw 1.36 V at tt (oxide bench)
-xsha sta sga vdd sta sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xshb stb sgb vdd stb sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* 2u holds the top plate near vdd while the gate starts to rise; with 1u the floating bottom plate fell
+* 0.16 V below ground and the pass devices saw 1.36 V at tt (oxide bench). With 3u the whole modulator's
+* operating point failed at ss_cold.
+xsha sta sga vdd sta sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xshb stb sgb vdd stb sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * while on, each capacitor sits between its signal and its gate
 xsta sga spa sta sta sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -102,8 +103,11 @@ xinb db gb src vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 * that the pair draws at the strobe depends on each gate's level, so without them a comparator far from
 * its threshold kicks u1 differentially through its capacitors, by about 13 mV on a 300 ohm source with
 * seven comparators, and moves the threshold of the one that is still deciding by up to 10 mV.
-xdma strobe ga strobe vss sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ about two thirds of the pair's channel in saturation, trimmed in the threshold bench
-xdmb strobe gb strobe vss sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* They release their charge before the pair draws its own, so they also lift u1's common mode as the
+* strobe rises (103 mV at ff_hot with 8u, 84 mV with 6u). 6u keeps the outputs within the swing limit
+* and the trip points within 8.6 mV (threshold bench).
+xdma strobe ga strobe vss sg13_lv_nmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ about half the pair's channel in saturation
+xdmb strobe gb strobe vss sg13_lv_nmos w=6u l=0.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xwda da vss cparasitic c=4f
 xwdb db vss cparasitic c=4f
 

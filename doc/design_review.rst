@@ -276,7 +276,7 @@ corners they skipped, and the whole circuit was run for 8 to 80 cycles at every 
      - The bootstrapped switch puts 1.355 V across a gate oxide at ff_hot, above the 1.32 V supply maximum.
      - medium
      - A charging PMOS that holds the top plate while the gate rises, in the integrators' switch (6u) and
-       the comparators' (3u). At ff_hot the supply is the limit itself, so any device resting with its gate
+       the comparators' (2u). At ff_hot the supply is the limit itself, so any device resting with its gate
        at one rail and a terminal at the other is at 1.32 V before an edge kicks it; three attempts are
        recorded (design failures, "Bootstrapped switch oxide at turn-on").
      - Row ``switch_oxide`` (bench ``oxide``: both integrators' six switches and one comparator's two, every

@@ -131,8 +131,19 @@ Transmission gates moved the outer thresholds
    with 0.65 V (bench ``comp_threshold``): the channel charge that each pair draws at the strobe depends
    on its gate level, so the comparators far from their thresholds kick U1 differentially through their
    capacitors while the nearest one is still deciding. Fix: dummy channels on the gates, released as the
-   strobe rises. The worst error is now 5.7 mV (tt, 0.55 V), 4.5 mV (ss_hot, 0.55 V) and 5.1 mV (ss_cold,
-   0.65 V).
+   strobe rises. The worst error was then 5.7 mV (tt, 0.55 V), 4.5 mV (ss_hot, 0.55 V) and 5.1 mV
+   (ss_cold, 0.65 V) with 8u dummies; with the 6u dummies of the next note it is 8.6 mV (tt, 0.55 V),
+   7.5 mV (ss_cold), 5.9 mV (ss_hot) and 4.3 mV (ff_hot) over all eight cases.
+
+Strobe's common-mode kick past the swing limit
+   The CI run of commit f4d1039 found U1 252.7 mV from vcm at ff_hot, -0.28 V, against 250 mV
+   (``output_swing``; 236 mV in the run of 687f02b at the same point, on another trajectory of the loop).
+   The peak sat on the strobe's edge: the comparators' dummy channels release their charge as the strobe
+   leaves ground, before the pairs draw theirs, so U1's common mode rose 103 to 105 mV for about 0.3 ns on
+   top of a 0.3 V difference (bench ``conversion``, ff_hot). Taking the dummies' strobe through two gates
+   of delay cut the rise only to 93 mV. Fix: 6u dummies instead of 8u, which lift U1's common mode 82 to
+   85 mV (24-cycle runs of the whole modulator at ff_hot, -0.28 V) and move the worst trip point from
+   5.7 to 8.6 mV (bench ``comp_threshold``, every corner, both input common modes).
 
 Run time of the threshold bench
    With the configuration's gear and a relative tolerance of 1e-4, seven comparators with the ladder and
@@ -282,8 +293,11 @@ Comparator front-end switch oxide
    Once the ``oxide`` bench took one comparator's bootstrapped switches too, they showed 1.359 V at tt
    (``xss``, gate to the bootstrap capacitor's bottom plate): with a 1u charging PMOS the top plate sagged as
    the gate rose and the floating bottom plate fell about 0.16 V below ground, the fault that the
-   integrators' switch had shown at ff_hot. Fix: a 3u charging PMOS (1.292 V at tt, 1.241 V at ss_cold,
-   1.188 V at ss_hot; 1.399 V at ff_hot, open with the integrators' switches in ``switch_oxide``).
+   integrators' switch had shown at ff_hot. A 3u charging PMOS gave 1.292 V at tt, but with it the
+   operating point of the whole modulator failed at ss_cold in every conversion run of the CI run of
+   commit f4d1039 (source stepping, then the transient operating point, from the committed nodeset). Fix:
+   a 2u charging PMOS, with which that operating point converges, and 1.308 V at tt, 1.246 V at ss_cold
+   and 1.203 V at ss_hot (1.404 V at ff_hot, open with the integrators' switches in ``switch_oxide``).
 
 Clocks and logic
 ----------------
@@ -327,3 +341,27 @@ A bench check that read zero without running
    After ``linearize`` the threshold vector went out of scope and ``{$i}`` did not expand inside ``if``, so
    every error count of ``dwa_use`` read 0 with no comparison made. Fix: samples indexed by time, every
    comparison in ``let``, and any unchecked cycle counted as an error.
+
+Layout
+------
+
+Wire-load estimates in LVS
+   LVS refused a schematic that holds the wire-load estimates (``cparasitic``), which it counts as ideal
+   elements that can't be drawn (found on a single DAC unit drawn as a trial). Fix: LVS compares
+   ``build/lvs/int1.spice``, which ``layout/lvs_netlist.py`` makes from ``cells/int1.spice`` and the cells
+   it includes, without the estimates. The simulation netlists keep them.
+
+Drops that missed their vias
+   In the first assembly of int1 every drop from a part's pad to its channel track stopped 0.2 um short of
+   the via on the pad's stub, so the drops floated: LVS found 121 nets in the layout against 85 in the
+   schematic, and DRC found Metal2 and Metal4 notches and islands below the minimum area at each via. Fix:
+   each drop runs 0.5 um past the stub's end, over its via.
+
+Extracted settling of int1
+   The drawn int1 settles to 0.594 % at ss_cold and 0.925 % at ss_hot (bench ``int1_settle`` on the
+   extracted netlist, ``signoff run signoff/int1.toml``), against 0.148 % and 0.478 % on the schematic. The
+   extraction puts 156 fF on each summing node against an estimate of 10 fF (xp and xn each run about
+   135 um through the capacitor array to their pads), 206 fF on each output and 218 fF on the OTA's tail. It
+   stays open in ``int1:spec:settle_int1_drawn``, and the models configuration still simulates the
+   schematic.
+
