@@ -218,6 +218,14 @@ Common modes read inside the strobe
    p2e's fall 0.36 ns before the strobe has pulled U2 down 17 to 20 mV; ``startup`` at ss_hot gives
    9.0 mV (was 25.1 mV).
 
+Mismatch runs that stopped with a step too small
+   In the CI run of commit 64e5324, two of the 20 mismatch samples of ``int1_settle`` at tt stopped with a
+   step too small (sample 3 at 6.3 ns, at the ladder's tap5; sample 20 at 207 ns, at the bias block's
+   mode_a), so ``settle_int1_mismatch`` had no value. The same two decks ran through when rerun outside
+   CI. The deck, like seven other block decks, left ngspice at its default of two threads. Fix: every deck
+   sets one thread, as the conversion bench does. That the threads caused the stops is likely but was not
+   shown.
+
 Integrator bench measures
    The first ``int1_settle`` deck measured ``v(u1p,u1n)`` in ``.meas ... find``, which ngspice 45 does not
    accept there, so every figure failed. Fix: ``par('v(u1p)-v(u1n)')``.
@@ -358,10 +366,15 @@ Drops that missed their vias
    each drop runs 0.5 um past the stub's end, over its via.
 
 Extracted settling of int1
-   The drawn int1 settles to 0.594 % at ss_cold and 0.925 % at ss_hot (bench ``int1_settle`` on the
-   extracted netlist, ``signoff run signoff/int1.toml``), against 0.148 % and 0.478 % on the schematic. The
+   The drawn int1 settles to 0.602 % at ss_cold and 0.904 % at ss_hot (bench ``int1_settle`` on the
+   extracted netlist, ``signoff run signoff/int1.toml`` in the CI run of commit 64e5324), against 0.135 %
+   and 0.451 % on the schematic. The
    extraction puts 156 fF on each summing node against an estimate of 10 fF (xp and xn each run about
    135 um through the capacitor array to their pads), 206 fF on each output and 218 fF on the OTA's tail. It
    stays open in ``int1:spec:settle_int1_drawn``, and the models configuration still simulates the
-   schematic.
+   schematic. A schematic run with those amounts added on xp, xn, tp, tn, outp, outn, bp and bn settles to
+   1.02 % at ss_hot, and one with them added inside the OTA to 0.34 %, so the cause is the wiring of int1's
+   own nets. Wider spacing in the capacitor array and the channel (commit 849e622, not merged) brings
+   ss_cold to 0.459 % and ss_hot to 0.683 %, but with it the bench's operating point at ss_cold converged for
+   only two of eight geometry variants that differ only in the order of the extracted netlist.
 

@@ -93,9 +93,46 @@ holds its tap from p1 and the integrator output from the end of p1 until the str
 reset to vcm in p1e. Stage two's sampling capacitors return to vcm in p2, and four of its DAC units rest at
 refp in p1, so U1 gives stage two no common-mode charge and stage two's summing nodes stay near 0.35 V.
 
+## Drawn int1
+
+![int1 layout](doc/int1_layout.png)
+
+The first integrator is drawn by `layout/int1.py` (`make layout`; the picture is `make picture`). It places
+three parts, each wired inside itself: the 66 MIM units of both sides in one common-centroid array with a
+ring of 51 dummy units, the DAC units interleaved among Cs1 and Ci1 and the n side the p side turned 180
+degrees (`layout/part_caps.py`); the switches and the common-mode feedback, the n half a mirror of the p half
+(`layout/part_switches.py`); and the OTA, its input pair in a dummy-ABBA-dummy row and every other pair
+interdigitated about the centre line (`layout/part_ota.py`). A channel of Metal3 tracks joins their pads.
+It is clean in the kit's KLayout DRC and in LVS (Magic and netgen through `signoff run signoff/int1.toml`),
+against `cells/int1.spice` less its wire-load estimates.
+
+| figure | value | run |
+|---|---|---|
+| size | 157.5 x 215.7 um, 33,974 um2 | `make layout`, `signoff run signoff/int1.toml` (CI 64e5324) |
+| extracted wiring capacitance | 2,119 fF | pex of the same run |
+| summing node xp, output outp | 155.8 fF (67.2 fF of it to tp), 206.0 fF | extracted netlist, per net |
+
+Settling error of int1 at the end of integration, mode A (bench `int1_settle`, two steps, the larger shown):
+
+| corner | schematic | extracted | limit |
+|---|---|---|---|
+| tt | 0.031 % | 0.061 % | 0.5 % |
+| ss_cold | 0.135 % | 0.602 % | 0.5 % |
+| ss_hot | 0.451 % | 0.904 % | 0.5 % |
+| ff_hot | 0.023 % | 0.042 % | 0.5 % |
+
+Both columns are from CI 64e5324: the schematic from `signoff/tacit_mash.toml` (row `settle_int1`), the
+extracted netlist from `signoff/int1.toml` (row `settle_int1_drawn`).
+
+The extracted int1 misses at ss_cold and ss_hot, so `signoff/tacit_mash.toml` still simulates int1's
+schematic and the locked rows `settle_int1` and `settle_int1_mismatch` judge the schematic; the miss is
+listed in `signoff/pending`. A schematic run with the extracted amounts of capacitance added on xp, xn, tp,
+tn, outp, outn, bp and bn gave 1.02 % at ss_hot, and with them added inside the OTA instead 0.34 % (bench
+`int1_settle`, `signoff sim` at ss_hot), so the wiring on int1's own nets is the cause.
+
 ## Running it
 
-The project needs ngspice 45 with OSDI and XSPICE, Verilator, Python 3 with NumPy and pytest,
+The project needs ngspice 45 with OSDI and XSPICE, Verilator, KLayout 0.30 with the kit's PCells, Python 3 with NumPy and pytest,
 the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`, which judges every row of the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`.
@@ -124,5 +161,6 @@ the results are kept in `doc/corners.rst`.
 | rtl | the combiner in SystemVerilog |
 | tacit_mash | measurement code of the conversion bench |
 | tests | pytest tests of the measurement code, and planted faults in `tests/faults` |
+| layout | the klayout.db script that draws int1, its three parts, and the LVS netlist filter |
 | signoff | the locked limits, the project's configuration and the pending list |
 | doc | design review, design failures, crossed corners |
