@@ -38,60 +38,67 @@ Full scale is the bench reference, refp - refn = 0.6 V about vcm = 0.6 V, a 1.2 
 
 ## Results
 
-Every figure is from the schematic in transistors (no layout is drawn yet). Only a `signoff run` whose
-last line is `SIGNOFF PASS` is signed off, and nothing here is. Two sets of runs give the figures below,
-and each row names its own. "CI 687f02b" is `.ci/run` on a clean clone of commit 687f02b with an empty
-HOME; its figures were read from the runs' logs under `build/signoff/tacit_mash/spec/`. The commit after
-it widened the OTA tail from 800u to 1000u, because that run showed `settle_int1` at 0.73 to 0.80 % at
-ss_hot. "sim" marks a `signoff sim` run of the block bench after that change, at the corner named. The
-whole-circuit runs were not repeated after the change.
+Every figure below is from `.ci/run` on a clean clone of commit 49fef3f with an empty HOME ("CI 49fef3f"),
+read from `build/signoff/tacit_mash/spec/values.csv` and the runs' logs, unless a row names another run.
+Figures are from the schematic in transistors, except the drawn int1's own row (next section). Only a
+`signoff run` whose last line is `SIGNOFF PASS` is signed off, and nothing here is. That CI run did not pass:
+`settle_int1_mismatch` had no value for two of its 20 samples (tt samples 3 and 20 stopped with a step too
+small, at 6.3 ns and 207 ns), as in the run of commit 64e5324, and the other 18 gave at most 0.125 %; and
+the planted fault `int2_samples_in_p2` was not caught, because the patched modulator found no operating
+point at tt, which is a crash, not a catch. Both are open for the next change.
 
-| row | limit | result | run |
-|---|---|---|---|
-| DC error, sinc2 average of 256 cycles (`dc_tt`) | 1 % | 0.0172 % (-0.28 V), 0.0074 % (0.05 V), 0.0152 % (0.23 V) | CI 687f02b, `conversion`, tt |
-| DC error at the other corners, 64 cycles (`dc_corners`) | 1 % | 0.141 % worst (ff_hot, -0.28 V) | CI 687f02b, `conversion` |
-| Power, mode A (`power_a`) | 2 mW | 1.411 to 1.412 mW | CI 687f02b, `conversion`, tt |
-| Wrong comparator decisions (`decisions`, `decisions_corners`) | 0 | 0 in every run, 256 cycles at tt and 64 elsewhere | CI 687f02b, `conversion` |
-| Output common mode as the strobe rises (`common_mode_strobe`) | 20 mV | ff_hot 14.6 to 15.0 mV; tt 20.6 to 22.1 mV, ss_cold 19.9 to 22.6 mV, ss_hot 25.2 to 27.0 mV; pending | CI 687f02b, `conversion` |
-| Output common mode at the end of p1 (`common_mode_p1`) | 20 mV | 8.5 mV worst (ss_hot); tt 4.1 to 5.6 mV | CI 687f02b, `conversion` |
-| Largest output excursion from vcm (`output_swing`) | 250 mV | 244.1 mV worst (ss_hot, -0.28 V); tt 207 to 244 mV | CI 687f02b, `conversion` |
-| int1 settling error (`settle_int1`) | 0.5 % | tt 0.034 %, ss_cold 0.141 %, ss_hot 0.465 %, ff_hot 0.025 % | sim, `int1_settle`, every corner |
-| OTA gain over +-0.2 V (`ota_gain_swing_corners`) | 50 dB | tt 54.4, ss_cold 56.6, ss_hot 51.2, ff_hot 51.5 dB (mode A); mode B higher | sim, `ota_dc`, every corner |
-| OTA gain, outputs at vcm (`ota_gain_swing`) | 50 dB | 57.3 dB (mode A) | sim, `ota_dc`, ss_cold |
-| OTA headroom, Vds - Vdsat (`ota_headroom`) | 50 mV | -24.5 mV worst (ss_hot, xm5); out of reach, pending with three attempts | sim, `ota_dc`, every corner |
-| OTA differential / CM phase margin (`ota_pm`, `ota_cm_pm`) | 60 / 45 deg | 62.1 deg (ss_cold) / 79.8 deg (ss_cold) worst | sim, `ota_loop`, every corner |
-| Loop residual (`loop_residual`, `loop_residual_corners`) | 0.5 | tt 0.233 worst | CI 687f02b, `conversion` |
-| Comparator offset sigma, 40 samples (`comp_offset`) | 10 mV | 6.97 mV (middle), 6.92 mV (outer threshold); stretch 5 mV missed | CI 687f02b, `comp_offset`, tt |
-| Stage-one trip points against nominal (`threshold_accuracy`) | 10 mV | tt 5.7 mV (input common mode 0.55 V), ss_hot 4.5 mV (0.55 V), ss_cold 5.1 mV (0.65 V); the other five cases not run | sim, `comp_threshold` |
-| Gate oxide of the bootstrapped switches (`switch_oxide`) | 1.32 V | ff_hot 1.384 V; pending; the comparators' switches are not covered | commit 0988288, `oxide` |
-| Planted faults `int2_samples_in_p2`, `dwa_stuck_pointer`, `comparator_taps` | caught | not yet judged in CI | `loop_check`, tt |
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| wrong comparator decisions (`decisions`, `decisions_corners`) | 0 | 0 | 0 | 0 | 0 |
+| DC error, sinc2 average (`dc_tt` 256 cycles, `dc_corners` 64) | 1 % | 0.0172 % | 0.0106 % | 0.0285 % | 0.0920 % |
+| power, mode A (`power_a`) | 2 mW | 1.57 mW | | | |
+| loop residual (`loop_residual_corners`) | 0.5 | 0.039 | 0.064 | 0.072 | 0.147 |
+| output common mode before the strobe (`common_mode_strobe`) | 20 mV | 7.6 mV | 7.8 mV | 13.1 mV | 16.0 mV |
+| output common mode at the end of p1 (`common_mode_p1`) | 20 mV | 4.4 mV | 5.2 mV | 8.8 mV | 4.7 mV |
+| largest output excursion from vcm (`output_swing`) | 250 mV | 248.0 mV | 222.0 mV | 230.3 mV | 231.6 mV |
+| output common mode 2 us after the supply ramp (`startup`) | 20 mV | 7.0 mV | 4.0 mV | 9.9 mV | 15.8 mV |
+| stage-one trip points against nominal (`threshold_accuracy`) | 10 mV | 8.6 mV | 7.5 mV | 5.9 mV | 4.3 mV |
+| comparator offset sigma, 40 samples (`comp_offset`) | 10 mV | 6.18 mV (stretch 5 mV missed) | | | |
+| comparator delay (`comp_delay`) | 2 ns | 0.95 ns | 1.46 ns | 1.63 ns | 0.77 ns |
+| OTA gain over +-0.2 V (`ota_gain_swing_corners`) | 50 dB | 54.4 dB | 56.6 dB | 51.2 dB | 51.5 dB |
+| OTA headroom, Vds - Vdsat (`ota_headroom`) | 50 mV | 30.3 mV | 1.2 mV | -24.5 mV | 15.0 mV |
+| OTA phase margin, differential / common mode (`ota_pm`, `ota_cm_pm`) | 60 / 45 deg | 63.2 / 81.7 | 62.1 / 79.8 | 63.1 / 84.9 | 64.5 / 84.0 |
+| int1 settling, schematic (`settle_int1`) | 0.5 % | 0.031 % | 0.135 % | 0.451 % | 0.023 % |
+| gate oxide of the bootstrapped switches (`switch_oxide`) | 1.32 V | 1.308 V | 1.246 V | 1.203 V | 1.404 V |
+| non-overlap gaps (`clk_gap`, `clk_gap_b`) | 0.3 ns | 0.60 ns | 1.00 ns | 1.00 ns | 0.41 ns |
+
+Rows with a cell left empty are held at tt alone by the specification. `ota_headroom` stays pending as out
+of reach with three recorded attempts, and `switch_oxide` at ff_hot, where the supply is the limit itself,
+with three more (`signoff/pending`). The thinnest met margins are `output_swing` at tt (U1's common mode dips
+about 110 mV at the start of p1, when the comparators' top plates are reset) and `threshold_accuracy`.
 
 The conversion bench at every corner (16 settling cycles, then 256 measured at tt and 64 elsewhere):
 
-| corner | input | DC error | wrong decisions | CM at strobe | CM end of p1 | excursion | CPU per cycle |
+| corner | input | DC error | loop residual | CM before strobe | CM end of p1 | excursion | CPU per cycle |
 |---|---|---|---|---|---|---|---|
-| tt | -0.28 V | 0.0172 % | 0 | 22.1 mV | 5.6 mV | 244 mV | 9.72 s |
-| tt | 0.05 V | 0.0074 % | 0 | 20.6 mV | 4.1 mV | 207 mV | 9.72 s |
-| tt | 0.23 V | 0.0152 % | 0 | 21.0 mV | 4.5 mV | 228 mV | 9.67 s |
-| ss_cold | -0.28 V | 0.0187 % | 0 | 22.6 mV | 5.2 mV | 227 mV | 6.42 s |
-| ss_cold | 0.05 V | 0.0163 % | 0 | 19.9 mV | 2.7 mV | 151 mV | 6.38 s |
-| ss_cold | 0.23 V | 0.0228 % | 0 | 20.5 mV | 3.2 mV | 201 mV | 6.41 s |
-| ss_hot | -0.28 V | 0.0065 % | 0 | 27.0 mV | 8.5 mV | 244 mV | 6.15 s |
-| ss_hot | 0.05 V | 0.0163 % | 0 | 25.2 mV | 6.9 mV | 190 mV | 6.13 s |
-| ss_hot | 0.23 V | 0.0016 % | 0 | 25.2 mV | 6.9 mV | 215 mV | 8.97 s |
-| ff_hot | -0.28 V | 0.1408 % | 0 | 14.8 mV | 4.9 mV | 236 mV | 9.52 s |
-| ff_hot | 0.05 V | 0.0081 % | 0 | 14.6 mV | 4.5 mV | 195 mV | 9.61 s |
-| ff_hot | 0.23 V | 0.0960 % | 0 | 15.0 mV | 4.9 mV | 226 mV | 9.60 s |
+| tt | -0.28 V | 0.0172 % | 0.032 | 7.6 mV | 4.4 mV | 248.0 mV | 7.70 s |
+| tt | 0.05 V | 0.0028 % | 0.039 | 7.5 mV | 2.9 mV | 203.8 mV | 7.79 s |
+| tt | 0.23 V | 0.0159 % | 0.032 | 7.3 mV | 3.8 mV | 218.4 mV | 7.74 s |
+| ss_cold | -0.28 V | 0.0065 % | 0.064 | 7.8 mV | 5.2 mV | 222.0 mV | 7.51 s |
+| ss_cold | 0.05 V | 0.0041 % | 0.039 | 4.8 mV | 3.1 mV | 150.4 mV | 7.50 s |
+| ss_cold | 0.23 V | 0.0106 % | 0.045 | 5.8 mV | 3.3 mV | 200.1 mV | 7.53 s |
+| ss_hot | -0.28 V | 0.0179 % | 0.072 | 13.1 mV | 8.8 mV | 230.3 mV | 7.10 s |
+| ss_hot | 0.05 V | 0.0285 % | 0.057 | 10.3 mV | 6.5 mV | 159.6 mV | 7.14 s |
+| ss_hot | 0.23 V | 0.0138 % | 0.057 | 11.9 mV | 8.0 mV | 207.5 mV | 7.24 s |
+| ff_hot | -0.28 V | 0.0920 % | 0.042 | 15.9 mV | 4.7 mV | 231.6 mV | 7.97 s |
+| ff_hot | 0.05 V | 0.0081 % | 0.031 | 15.8 mV | 4.6 mV | 196.9 mV | 8.12 s |
+| ff_hot | 0.23 V | 0.0838 % | 0.147 | 16.0 mV | 4.7 mV | 230.3 mV | 8.00 s |
 
-A cycle of the whole modulator took 6.1 to 9.7 s of CPU at these corners, with eight to twelve runs
-sharing the eight cores and one ngspice thread per run (`cpu_s_per_cycle`). The CI run of commit 687f02b
-had not ended when its figures were read, so its wall time is not recorded here; the one of commit
-0988288 took 50 minutes, against an aim of 30.
+Every run made zero wrong decisions, selection errors and word mismatches. CPU per cycle is
+`cpu_s_per_cycle`, with up to twelve runs sharing the machine's cores and one ngspice thread per run.
+That CI run took 3,602 s of wall time, against an aim of 30 minutes.
 
 The comparators take their thresholds through a switched-capacitor front end: each side's capacitor
 holds its tap from p1 and the integrator output from the end of p1 until the strobe, with its top plate
 reset to vcm in p1e. Stage two's sampling capacitors return to vcm in p2, and four of its DAC units rest at
 refp in p1, so U1 gives stage two no common-mode charge and stage two's summing nodes stay near 0.35 V.
+The integrators and the common modes at the strobe are read 50 ps before the strobe leaves ground, since
+the strobe moves U1 and U2 through the comparators from its first tens of millivolts.
 
 ## Drawn int1
 
@@ -108,7 +115,7 @@ against `cells/int1.spice` less its wire-load estimates.
 
 | figure | value | run |
 |---|---|---|
-| size | 157.5 x 215.7 um, 33,974 um2 | `make layout`, `signoff run signoff/int1.toml` (CI 64e5324) |
+| size | 157.5 x 215.7 um, 33,974 um2 | `make layout`, `signoff run signoff/int1.toml` (CI 49fef3f) |
 | extracted wiring capacitance | 2,119 fF | pex of the same run |
 | summing node xp, output outp | 155.8 fF (67.2 fF of it to tp), 206.0 fF | extracted netlist, per net |
 
@@ -121,7 +128,7 @@ Settling error of int1 at the end of integration, mode A (bench `int1_settle`, t
 | ss_hot | 0.451 % | 0.904 % | 0.5 % |
 | ff_hot | 0.023 % | 0.042 % | 0.5 % |
 
-Both columns are from CI 64e5324: the schematic from `signoff/tacit_mash.toml` (row `settle_int1`), the
+Both columns are from CI 49fef3f: the schematic from `signoff/tacit_mash.toml` (row `settle_int1`), the
 extracted netlist from `signoff/int1.toml` (row `settle_int1_drawn`).
 
 The extracted int1 misses at ss_cold and ss_hot, so `signoff/tacit_mash.toml` still simulates int1's
