@@ -26,7 +26,7 @@ xl9 strobe 0 cparasitic c=1.1p
 xl10 dclk 0 cparasitic c=100f
 
 .control
-* one thread, so that a run does not depend on how the machine is loaded
+* one thread a run, as in the conversion deck
 set num_threads=1
 save v(vdd) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(strobe) v(dclk) i(vsup)
 tran 10p 200n

@@ -136,7 +136,7 @@ xw_sb7 sb7 0 cparasitic c=5f
 xw_sb8 sb8 0 cparasitic c=5f
 
 .control
-* one thread, so that a run does not depend on how the machine is loaded
+* one thread a run, as in the conversion deck
 set num_threads=1
 save v(vdd) i(vsup) v(t2) v(t4) v(t6) v(s1) v(s2) v(s3) v(sa0) v(sa1) v(sa2) v(sa3) v(sa4)
 + v(sa5) v(sa6) v(sa7) v(sa8) v(sb0) v(sb1) v(sb2) v(sb3) v(sb4) v(sb5) v(sb6) v(sb7) v(sb8)

@@ -105,7 +105,7 @@ rsa8 sa8_s sa8 50
 * u1 held at the end of each integration (the fall of p2e), before the strobe, whose comparators draw
 * charge from it; at the bench period and at eight times it
 .control
-* one thread, so that a run does not depend on how the machine is loaded
+* one thread a run, as in the conversion deck
 set num_threads=1
 let vbp_level = 0
 let vbpc_level = 0

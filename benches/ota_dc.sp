@@ -39,7 +39,7 @@ vhold outmid cmref dc 0.2
 rcmc cmref cmc 1e6
 
 .control
-* one thread, so that a run does not depend on how the machine is loaded
+* one thread a run, as in the conversion deck
 set num_threads=1
 * working vectors, made before the first analysis so that they live in the const plot and outlast
 * every op and ac plot

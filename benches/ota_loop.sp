@@ -161,7 +161,7 @@ vhold4 mid4 ref4 dc 0.2
 rcmc4 ref4 cmc4 1e6
 
 .control
-* one thread, so that a run does not depend on how the machine is loaded
+* one thread a run, as in the conversion deck
 set num_threads=1
 op
 foreach k 1 2 3 4

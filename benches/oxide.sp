@@ -114,7 +114,7 @@ rin3n vcm3_s a3n 100
 + v(xcmp.sgb) v(xcmp.stb) v(xcmp.sbb) v(xcmp.spb) v(xcmp.sdb)
 
 .control
-* one thread, so that a run does not depend on how the machine is loaded
+* one thread a run, as in the conversion deck
 set num_threads=1
 * short steps, so that the peaks of the gate edges fall on time points
 tran 10p 425n 0 20p

@@ -63,7 +63,7 @@ rrst rst_s rst_n 50
 * int2's top plates open on p1e, so its sample of U1 is taken where p1e falls.
 * The measures sit in the control section because a par() measure makes a B source that .save drops.
 .control
-* one thread, so that a run does not depend on how the machine is loaded
+* one thread a run, as in the conversion deck
 set num_threads=1
 run
 let cm1v = (v(xdut.u1p) + v(xdut.u1n)) / 2

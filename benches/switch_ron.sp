@@ -42,7 +42,7 @@ xplain4 s4 0 d4 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68
 i4 d4 0 10u
 
 .control
-* one thread, so that a run does not depend on how the machine is loaded
+* one thread a run, as in the conversion deck
 set num_threads=1
 save a b on onb s1 d1 s2 d2 s3 d3 s4 d4 d5
 + xdut.top xdut.bottom
