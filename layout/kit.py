@@ -33,13 +33,16 @@ def place(cell, kind, params, x, y, rotation=0, mirror=False):
     return device
 
 
-def via(cell, bottom, top, x, y, columns=1, rows=1):
-    """Via stack centred on (x, y), with a 0.4 um pad on every metal between, for the minimum-area rules."""
+def via(cell, bottom, top, x, y, columns=1, rows=1, pads=True):
+    """Via stack centred on (x, y), with a 0.4 um pad on every metal between, for the minimum-area rules.
+
+    Without pads, for vias that land on lines and tracks long enough for the area rules.
+    """
     layout = cell.layout()
     stack = layout.create_cell("via_stack", "SG13_dev", {"b_layer": bottom, "t_layer": top,
                                                           "vn_columns": columns, "vn_rows": rows})
     cell.insert(pya.DCellInstArray(stack.cell_index(), pya.DTrans(x, y)))
-    for metal in STACK[STACK.index(bottom) + 1:STACK.index(top) + 1]:
+    for metal in STACK[STACK.index(bottom) + 1:STACK.index(top) + 1] if pads else []:
         if metal != "TopMetal1":
             box(cell, metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     return stack.dbbox().moved(x, y)

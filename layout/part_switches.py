@@ -84,10 +84,7 @@ def slot_y(net):
 
 
 def contact(cell, bottom, top, x, y, columns=1):
-    """A bare via stack, for vias that land on lines and tracks long enough for the area rules."""
-    stack = cell.layout().create_cell("via_stack", "SG13_dev", {"b_layer": bottom, "t_layer": top,
-                                                               "vn_columns": columns, "vn_rows": 1})
-    cell.insert(pya.DCellInstArray(stack.cell_index(), pya.DTrans(x, y)))
+    via(cell, bottom, top, x, y, columns, 1, pads=False)
 
 
 def transistor(cell, terminals, kind, x, width, fingers, gate, stripes, length=0.13, side=-1, gate_top="Metal1"):
