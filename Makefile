@@ -42,12 +42,11 @@ crossed:
 
 # int1 drawn by its script, and the netlist that LVS compares with it
 PDK_ROOT ?= /opt/pdk
-LAYOUT_SOURCES := $(wildcard layout/*.py)
 INT1_CELLS := cells/int1.spice cells/ota.spice cells/cmfb.spice cells/bootswitch.spice cells/dac_unit.spice
 
 layout: build/gds/int1.gds build/lvs/int1.spice
 
-build/gds/int1.gds: $(LAYOUT_SOURCES)
+build/gds/int1.gds: layout/int1.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout INT1_GDS=$@ klayout -zz -r layout/int1.py
 

@@ -199,7 +199,12 @@ def write_deck(folder, name, vin, vdd, bias, cycles, nodeset, analysis):
     (folder / name).write_text(text)
 
 
+class SimulationError(Exception):
+    pass
+
+
 def simulate(folder, deck):
+    """CPU seconds of one ngspice run; SimulationError if it exits badly or its log reports trouble."""
     log_name = deck.replace(".sp", ".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(folder / log_name, "w") as log:
@@ -209,7 +214,7 @@ def simulate(folder, deck):
     trouble = [line for line in text.split("\n")
                if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower() or "aborted" in line]
     if done.returncode or trouble:
-        fail(f"ngspice exit {done.returncode}: {trouble[:2]}; see {log_name}")
+        raise SimulationError(f"ngspice exit {done.returncode}: {trouble[:2]}; see {log_name}")
     if "Transient op finished" in text:
         print(f"note: {deck}: the operating point converged only by ngspice's transient fallback")
     return seconds
@@ -219,10 +224,20 @@ def operating_point(folder, vin, vdd, bias):
     """Every node at the first instant of the transient, written to nodeset.inc for the run proper.
 
     The operating point diverges from a cold start at ff_hot, and at some inputs at ss_cold and ss_hot, but
-    converges from the committed tt point.
+    converges from the committed tt point. A circuit far from the committed one (a planted fault that shorts
+    U1 to vcm in p2 stopped there with a step too small) is tried once more from a cold start, which took
+    3.5 minutes for that fault at tt.
     """
     write_deck(folder, "operating_point.sp", vin, vdd, bias, 0, scaled_nodeset(vdd), OPERATING_POINT)
-    simulate(folder, "operating_point.sp")
+    try:
+        simulate(folder, "operating_point.sp")
+    except SimulationError as error:
+        print(f"note: no operating point from the committed one ({error}); trying again from a cold start")
+        write_deck(folder, "operating_point_cold.sp", vin, vdd, bias, 0, "* cold start: no nodeset", OPERATING_POINT)
+        try:
+            simulate(folder, "operating_point_cold.sp")
+        except SimulationError as again:
+            fail(f"operating point, from the committed point and from a cold start: {again}")
     try:
         start = measure.read_raw(folder / "operating_point.raw")
     except (measure.MeasureError, OSError) as error:
@@ -325,7 +340,10 @@ def main():
     bias = bias_lines(folder, vdd)
     operating_point(folder, vin, vdd, bias)
     write_deck(folder, "conversion.sp", vin, vdd, bias, SETTLING + window, '.include "nodeset.inc"', RUN)
-    seconds = simulate(folder, "conversion.sp")
+    try:
+        seconds = simulate(folder, "conversion.sp")
+    except SimulationError as error:
+        fail(str(error))
     try:
         waves = {re.sub(r"^v\((.*)\)$", r"\1", name): wave for name, wave in measure.read_raw(folder / "conversion.raw").items()}
         values = figures(waves, measure.read_vcd(folder / "combiner.vcd"), vin, vdd, window)

@@ -23,6 +23,10 @@ int1 settling: 0.36 V steps to and from the edge of the swing, mode A
 .option gminsteps=0 rshunt=1e12
 * 1e-3 keeps each held u1 within about 0.1 % of a step, against a 0.5 % limit, at half the time points
 .option reltol=1e-3
+* the trapezoidal rule, as in the conversion deck: with gear, tt mismatch samples 3 and 20 stopped with a step
+* too small (at 6.3 ns at tap5, and at 207 ns at xbias.mode_a). With trap the 20 samples agree with gear's
+* within 0.008 % of the step, at half the cpu of gear with chgtol=1e-16, which also ran them through
+.option method=trap
 
 * one-cycle steps set by the input and the dac word: u1 steps 0.5 x - 0.0375 y
 * cycles 0 to 4 idle while the cmfb settles, 5 down 0.36 V to the edge, 6 up 0.36 V, 7 down 0.36 V to the edge
@@ -135,8 +139,8 @@ alterparam preset_vbn = $level
 reset
 
 * bench period
-* steps of at most 0.1 ns and 0.5 ns: with 0.5 ns and 2 ns one mismatch sample stopped with a step too small
-* while the comparators resolved (tt, sample 11)
+* steps of at most 0.1 ns here and 0.2 ns at eight times the period: with 0.5 ns and 2 ns, and with trap at
+* 0.1 ns and 0.5 ns, tt mismatch sample 11 stopped with a step too small while the comparators resolved
 tran 20p 237.5n 0 0.1n
 let preset_error_mv = 1000*(abs(v(xint1.cmc)[0] - vbn_level) + abs(v(u1p)[0] - 0.6))
 let u1d = v(u1p) - v(u1n)
@@ -151,7 +155,7 @@ let step_b = u_c - u_b
 * eight times the period, the settled reference
 alterparam period=200n
 reset
-tran 100p 1.9u 0 0.5n
+tran 100p 1.9u 0 0.2n
 let preset_error_mv = preset_error_mv + 1000*(abs(v(xint1.cmc)[0] - vbn_level) + abs(v(u1p)[0] - 0.6))
 let u1d = v(u1p) - v(u1n)
 let half = v(vdd)[0] / 2

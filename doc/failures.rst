@@ -219,20 +219,23 @@ Common modes read inside the strobe
    9.0 mV (was 25.1 mV).
 
 Mismatch runs that stopped with a step too small
-   In the CI run of commit 64e5324, two of the 20 mismatch samples of ``int1_settle`` at tt stopped with a
-   step too small (sample 3 at 6.3 ns, at the ladder's tap5; sample 20 at 207 ns, at the bias block's
-   mode_a), so ``settle_int1_mismatch`` had no value. The same two decks ran through when rerun by hand
-   with the kit's own ``.spiceinit``. The deck, like seven other block decks, left ngspice at its default
-   of two threads, so every deck now sets one thread, as the conversion bench does. That was not the
-   cause: the CI run of commit 49fef3f stopped at the same two instants, and ``signoff sim ... int1_settle
-   --corner tt --samples 3`` stops sample 3 the same way. Sample 3 runs through with the bench's stage-two
-   reset switches at 4u instead of int2's 12u, and with the comparator of commit 1e0e35e, but not with a
-   0.05 ns step. Still open: the row is met in 18 of 20 samples (0.125 % worst) and has no value in two.
+   In the CI runs of commits 64e5324 and 49fef3f, two of the 20 mismatch samples of ``int1_settle`` at tt
+   stopped with a step too small (sample 3 at 6.3 ns, at the ladder's tap5; sample 20 at 207 ns, at the bias
+   block's mode_a), so ``settle_int1_mismatch`` had no value. Setting one thread in every deck did not
+   change it. The decks of signoff's own run folder stop the same way when run by hand. Sample 3 runs
+   through with the bench's stage-two reset switches at 4u instead of int2's 12u and with the comparator of
+   commit 1e0e35e, but not with a 0.05 ns step, and reltol 1e-4 lost the presets of both samples. Fix: the
+   deck integrates with the trapezoidal rule, as the conversion deck does, and its run at eight times the
+   period takes steps of at most 0.2 ns (with 0.5 ns under trap, sample 11 stopped at 803 ns at mode_a).
+   All 20 samples then run (0.125 % worst), within 0.008 % of the step of gear's figures where gear ran.
+   Gear with ``chgtol=1e-16`` also ran samples 3 and 20, at twice the CPU time.
 
 Planted fault that crashed
    In the CI run of commit 49fef3f the planted fault ``int2_samples_in_p2`` was not caught: with the patch
    the whole modulator found no operating point at tt from the committed nodeset, and a crash is no catch.
-   Still open; the patch or the nodeset that the patched run starts from has to change.
+   The patch shorts U1 to vcm through two switches in p2, far from the committed point. Fix: the conversion
+   bench tries once more from a cold start when the committed point gives no operating point. The patched
+   run then converges in 3.5 minutes and misses ``loop_residual_tt`` with 1.23 (16 decision errors).
 
 Integrator bench measures
    The first ``int1_settle`` deck measured ``v(u1p,u1n)`` in ``.meas ... find``, which ngspice 45 does not

@@ -104,12 +104,12 @@ the strobe moves U1 and U2 through the comparators from its first tens of milliv
 
 ![int1 layout](doc/int1_layout.png)
 
-The first integrator is drawn by `layout/int1.py` (`make layout`; the picture is `make picture`). It places
-three parts, each wired inside itself: the 66 MIM units of both sides in one common-centroid array with a
-ring of 51 dummy units, the DAC units interleaved among Cs1 and Ci1 and the n side the p side turned 180
-degrees (`layout/part_caps.py`); the switches and the common-mode feedback, the n half a mirror of the p half
-(`layout/part_switches.py`); and the OTA, its input pair in a dummy-ABBA-dummy row and every other pair
-interdigitated about the centre line (`layout/part_ota.py`). A channel of Metal3 tracks joins their pads.
+The first integrator is drawn by `layout/int1.py` (`make layout`; the picture is `make picture`). The script
+draws three parts as cells of their own, each wired inside itself: the 66 MIM units of both sides in one
+common-centroid array with a ring of 51 dummy units, the DAC units interleaved among Cs1 and Ci1 and the n
+side the p side turned 180 degrees (`draw_caps`); the switches and the common-mode feedback, the n half a
+mirror of the p half (`draw_switches`); and the OTA, its input pair in a dummy-ABBA-dummy row and every other
+pair interdigitated about the centre line (`draw_ota`). A channel of Metal3 tracks joins their pads.
 It is clean in the kit's KLayout DRC and in LVS (Magic and netgen through `signoff run signoff/int1.toml`),
 against `cells/int1.spice` less its wire-load estimates.
 
@@ -168,6 +168,6 @@ the results are kept in `doc/corners.rst`.
 | rtl | the combiner in SystemVerilog |
 | tacit_mash | measurement code of the conversion bench |
 | tests | pytest tests of the measurement code, and planted faults in `tests/faults` |
-| layout | the klayout.db script that draws int1, its three parts, and the LVS netlist filter |
+| layout | the klayout.db script that draws int1, the LVS netlist filter and the picture script |
 | signoff | the locked limits, the project's configuration and the pending list |
 | doc | design review, design failures, crossed corners |
