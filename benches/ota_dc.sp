@@ -8,6 +8,8 @@ ota dc gain over the output swing and vds headroom of every device
 
 .param vdd=1.2
 .param mode_b=0
+* 30 is int1's amplifier, 20 int2's
+.param fingers=30
 
 * supplies, one source for the ota and one for the bias block
 vddo vddo 0 {vdd}
@@ -19,7 +21,7 @@ vvcm vcm_src 0 0.6
 rvcm vcm_src vcm 100
 
 xbias ibias mode_b vbp vbpc vbnc vbn vddb 0 bias
-xdut inp inn outp outn cmc vbp vbpc vbnc vddo 0 ota
+xdut inp inn outp outn cmc vbp vbpc vbnc vddo 0 ota fingers={fingers}
 
 * inverting feedback of equal 100 Mohm resistors: the output differential follows the source
 * differential, and the inputs sit halfway between the source and output common modes

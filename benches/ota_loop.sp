@@ -15,10 +15,10 @@ ota loop gain of both integrators in both phases, differential and common mode
 * and in phase for the common-mode loop (Middlebrook's double injection)
 
 * one integrator's amplifier: bias block, ota and cmfb with the phase clocks held at dc levels
-.subckt loopcore sa sb oap oan olp oln cmc vbn ck1 ck1b ck2 ck2b mode_b vcm vdd
+.subckt loopcore sa sb oap oan olp oln cmc vbn ck1 ck1b ck2 ck2b mode_b vcm vdd fingers=20
 ib 0 ibias dc 10u
 xbias ibias mode_b vbp vbpc vbnc vbn vdd 0 bias
-xota sa sb oap oan cmc vbp vbpc vbnc vdd 0 ota
+xota sa sb oap oan cmc vbp vbpc vbnc vdd 0 ota fingers={fingers}
 xcmfb olp oln cmc vcm vbn ck1 ck1b ck2 ck2b vdd 0 cmfb
 .ends loopcore
 
@@ -42,7 +42,7 @@ rlo lo 0 50
 * 100 Mohm, and every output reaches the opposite summing node through 10 Gohm.
 
 * case 1: int1 in p2 (integration), Ci1 = 16, Cs1 = 8, dac 9 units
-x1 sa1 sb1 oap1 oan1 olp1 oln1 cmc1 vbn1 lo hi hi lo mode_b vcm vdd loopcore
+x1 sa1 sb1 oap1 oan1 olp1 oln1 cmc1 vbn1 lo hi hi lo mode_b vcm vdd loopcore fingers=30
 xci1p olp1 sb1 cap_cmim w=5.8u l=5.8u m=16
 xci1n oln1 sa1 cap_cmim w=5.8u l=5.8u m=16
 rts1p sb1 ts1p 400
@@ -67,7 +67,7 @@ rfb1p olp1 sb1 1e10
 rfb1n oln1 sa1 1e10
 
 * case 2: int1 in p1 (hold), Ci1 alone on the summing node, Cs2 = 16 on the output
-x2 sa2 sb2 oap2 oan2 olp2 oln2 cmc2 vbn2 hi lo lo hi mode_b vcm vdd loopcore
+x2 sa2 sb2 oap2 oan2 olp2 oln2 cmc2 vbn2 hi lo lo hi mode_b vcm vdd loopcore fingers=30
 xci2p olp2 sb2 cap_cmim w=5.8u l=5.8u m=16
 xci2n oln2 sa2 cap_cmim w=5.8u l=5.8u m=16
 rbo2p olp2 bo2p 800

@@ -50,7 +50,7 @@ xtn tn p2e xn vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xcip xp outp cap_cmim w=5.8u l=5.8u m=16
 xcin xn outn cap_cmim w=5.8u l=5.8u m=16
 
-xota xn xp outp outn cmc vbp vbpc vbnc vdd vss ota
+xota xn xp outp outn cmc vbp vbpc vbnc vdd vss ota fingers=30
 xcmfb outp outn cmc vcm vbn p1 p1b p2 p2b vdd vss cmfb
 
 * wire estimates

@@ -316,3 +316,10 @@ two upper devices, and ``ota_headroom`` stays pending. The plan's OTA, a thin-ox
 hold 50 dB over that swing at ss_hot or ff_hot (39.7 and 42.7 dB), because thin-oxide NMOS reach an
 intrinsic gain of only 15 to 28 there; the cascodes and sinks are now thick-oxide devices, which the drawn
 int1 must carry.
+
+The plan gives both integrators the same amplifier. Drawn and extracted, int1 settled to 0.90 % at ss_hot
+against 0.5 % (bench ``int1_settle`` on ``signoff/int1.toml``), and tighter wiring alone brought it only to
+0.64 %. Its first 2 to 3 ns of every integration are slewing, since the summing nodes jump about 105 mV when
+p2 starts, so int1's amplifier now has 30 current-source fingers against int2's 20 (every device 1.5 times
+wider at the same densities, 0.27 mW more): 0.29 % at ss_hot and 0.30 % at ss_cold, extracted. The OTA
+benches run both sizes (``ota_dc`` with ``fingers`` 20 and 30, ``ota_loop`` with int1's two loops at 30).

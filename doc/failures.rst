@@ -377,15 +377,29 @@ Drops that missed their vias
    each drop runs 0.5 um past the stub's end, over its via.
 
 Extracted settling of int1
-   The drawn int1 settles to 0.602 % at ss_cold and 0.904 % at ss_hot (bench ``int1_settle`` on the
+   The drawn int1 settled to 0.602 % at ss_cold and 0.904 % at ss_hot (bench ``int1_settle`` on the
    extracted netlist, ``signoff run signoff/int1.toml`` in the CI run of commit 64e5324), against 0.135 %
-   and 0.451 % on the schematic. The
-   extraction puts 156 fF on each summing node against an estimate of 10 fF (xp and xn each run about
-   135 um through the capacitor array to their pads), 206 fF on each output and 218 fF on the OTA's tail. It
-   stays open in ``int1:spec:settle_int1_drawn``, and the models configuration still simulates the
-   schematic. A schematic run with those amounts added on xp, xn, tp, tn, outp, outn, bp and bn settles to
-   1.02 % at ss_hot, and one with them added inside the OTA to 0.34 %, so the cause is the wiring of int1's
-   own nets. Wider spacing in the capacitor array and the channel (commit 849e622, not merged) brings
-   ss_cold to 0.459 % and ss_hot to 0.683 %, but with it the bench's operating point at ss_cold converged for
-   only two of eight geometry variants that differ only in the order of the extracted netlist.
+   and 0.451 % on the schematic. The extraction put 156 fF on each summing node against an estimate of
+   10 fF, 206 fF on each output against 30 fF, and 31 fF between each output and its sampling bottom plate.
+   Removing single groups of couplings from the extracted netlist at ss_hot showed the outputs' wiring as
+   the largest part (0.53 % without it), and the output to bottom-plate coupling as the worst per fF (0.75 %
+   without its 74 fF): bp steps from the input to refn at the start of every integration and kicks the
+   output through it. The waveform at ss_hot shows why the schematic itself had no margin: the summing
+   nodes jump about 105 mV as p2 starts, the input pair is driven past its linear range, and the output
+   slews for the first 2 to 3 ns of the 11.3 ns window. Three attempts:
+
+   1. Wider spacing of the array's output, summing-node and top-plate spines, the bottom-plate row tracks
+      on Metal2 and the output's on Metal3, and cleared channel tracks (commit 849e622, not merged):
+      0.036 / 0.459 / 0.683 / 0.019 % (tt, ss_cold, ss_hot, ff_hot); the bench's ss_cold operating point
+      then converged for only two of eight geometry variants.
+   2. The same on the one-file script, with the array's columns 8.2 um apart instead of 7.4 um (the bottom
+      plates' side coupling), the bottom-plate spine 2.6 um from the DAC spines, and the OTA's output rails
+      outside its cascode rows: each output 128 fF and each bottom plate 63 fF, 7.5 fF between them.
+      0.033 / 0.475 / 0.638 / 0.016 %.
+   3. As 2, with int1's amplifier at 30 current-source fingers instead of 20 (every device 1.5 times
+      wider, the same densities), drawn as such: 0.009 / 0.299 / 0.286 / 0.006 %, schematic 0.156 % at
+      ss_hot. It costs 0.27 mW (1.84 mW at tt in a 32-cycle ``loop_check`` run at -0.28 V). Kept.
+
+   The bias block's reference legs 24 % wider (every amplifier's current up by as much) gave 0.467 % at
+   ss_hot on the first layout, at the cost of vbnc rising to 1.00 V at 1.08 V; not kept.
 

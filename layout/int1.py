@@ -278,19 +278,19 @@ def draw_switches(layout):
 
 # ota
 OTA_PADS = ["vdd", "vbp", "vbpc", "inp", "outn", "outp", "inn", "cmc", "vbnc", "vss"]
-OTA_WIDTH = 47.0
+OTA_WIDTH = 68.6
 OTA_CENTRE = OTA_WIDTH / 2
 DEVICE_GAP = 0.4
 
 # metal3 trunks as (x, width), in mirrored pairs about the centre line
 TRUNKS = {
     "vdd": (1.0, 2.0), "vss": (OTA_WIDTH - 1.0, 2.0),
-    "vbp": (OTA_CENTRE - 18.0, 0.6), "vbnc": (OTA_CENTRE + 18.0, 0.6),
-    "vbpc": (OTA_CENTRE - 13.5, 0.6), "cmc": (OTA_CENTRE + 13.5, 0.6),
-    "inp": (OTA_CENTRE - 9.0, 0.6), "inn": (OTA_CENTRE + 9.0, 0.6),
-    "outn": (OTA_CENTRE - 4.5, 0.6), "outp": (OTA_CENTRE + 4.5, 0.6),
-    "topn": (OTA_CENTRE - 2.25, 0.6), "topp": (OTA_CENTRE + 2.25, 0.6),
-    "foldn": (OTA_CENTRE - 2.25, 0.6), "foldp": (OTA_CENTRE + 2.25, 0.6),
+    "vbp": (OTA_CENTRE - 27.0, 0.6), "vbnc": (OTA_CENTRE + 27.0, 0.6),
+    "vbpc": (OTA_CENTRE - 20.25, 0.6), "cmc": (OTA_CENTRE + 20.25, 0.6),
+    "inp": (OTA_CENTRE - 13.5, 0.6), "inn": (OTA_CENTRE + 13.5, 0.6),
+    "outn": (OTA_CENTRE - 6.75, 0.6), "outp": (OTA_CENTRE + 6.75, 0.6),
+    "topn": (OTA_CENTRE - 3.375, 0.6), "topp": (OTA_CENTRE + 3.375, 0.6),
+    "foldn": (OTA_CENTRE - 3.375, 0.6), "foldp": (OTA_CENTRE + 3.375, 0.6),
     "tail": (OTA_CENTRE, 0.6), "sink": (OTA_CENTRE, 0.6),
 }
 
@@ -418,7 +418,7 @@ def draw_ota(layout):
 
     # sinks on cmc
     y8 = 3.3
-    stripes, gates = ota.row("nmosHV", 0.45, 2.0, y8, abba(10, ("vss", "foldp", "cmc"), ("vss", "foldn", "cmc")))
+    stripes, gates = ota.row("nmosHV", 0.45, 2.0, y8, abba(15, ("vss", "foldp", "cmc"), ("vss", "foldn", "cmc")))
     ota.straps(stripes, y8, 2.0, ["vss", "foldp", "foldn"], margin=0.2)
     ota.gate(y8 + 2.0, gates, 0.45)
     low = gates[0][2]
@@ -426,14 +426,14 @@ def draw_ota(layout):
 
     # long sinks
     y7 = y8 + 4.61
-    stripes, gates = ota.row("nmosHV", 0.7, 10.0, y7, abba(10, ("vss", "foldp", "sink"), ("vss", "foldn", "sink")))
+    stripes, gates = ota.row("nmosHV", 0.7, 10.0, y7, abba(15, ("vss", "foldp", "sink"), ("vss", "foldn", "sink")))
     ota.straps(stripes, y7, 10.0, ["vss", "foldp", "foldn"] * 2)
     ota.gate(y7 + 10.0, gates, 0.7)
 
-    # nmos cascodes
+    # nmos cascodes, output rails outermost
     y6 = y7 + 10.95
-    stripes, gates = ota.row("nmosHV", 0.45, 5.0, y6, abba(10, ("foldp", "outp", "vbnc"), ("foldn", "outn", "vbnc")))
-    ota.straps(stripes, y6, 5.0, ["foldp", "outp", "foldn", "outn"])
+    stripes, gates = ota.row("nmosHV", 0.45, 5.0, y6, abba(15, ("foldp", "outp", "vbnc"), ("foldn", "outn", "vbnc")))
+    ota.straps(stripes, y6, 5.0, ["outp", "foldp", "foldn", "outn"])
     ota.gate(y6 + 5.0, gates, 0.45)
     low = gates[0][2]
     ota.tap("ptap1", low, OTA_WIDTH - low, y6 + 5.82, "vss")
@@ -441,8 +441,12 @@ def draw_ota(layout):
     # input pair with its own well on the tail
     well = y6 + 5.82 + 1.0 + 0.6
     y5 = well + 0.31 + 1.0 + 0.65
+    # 45 fingers a side cannot form two equal halves. The ABBA halves take 22 each and a mirrored pair
+    # of single fingers sits at the centre, which puts the two centroids 0.05 finger apart.
+    first, second = ("tail", "foldn", "inp"), ("tail", "foldp", "inn")
+    halves = abba(22, first, second)
     dummy = (2, "tail", "tail", "tail", False)
-    units = [dummy, *abba(15, ("tail", "foldn", "inp"), ("tail", "foldp", "inn")), dummy]
+    units = [dummy, *halves[:2], (1, *first, False), (1, *second, True), *halves[2:], dummy]
     stripes, gates = ota.row("pmos", 0.2, 10.0, y5, units)
     ota.straps(stripes, y5, 10.0, ["tail", "foldn", "foldp"] * 2)
     top = y5 + 10.0
@@ -465,24 +469,24 @@ def draw_ota(layout):
     ota.tap("ntap1", left, right, well + 0.31, "tail")
     box(ota.cell, "NWell", left - 0.31, well, right + 0.31, top + 0.31)
 
-    # tail source in two rows, its well 1.8 um above the tail well
+    # tail source in two rows, the upper one mirrored, its well 1.8 um above the tail well
     y4 = top + 2.42
-    for y in (y4, y4 + 12.3):
-        stripes, gates = ota.row("pmos", 0.35, 10.0, y, [(50, "vdd", "tail", "vbp", False)])
+    for y, mirrored in ((y4, False), (y4 + 12.3, True)):
+        stripes, gates = ota.row("pmos", 0.35, 10.0, y, [(75, "vdd", "tail", "vbp", mirrored)])
         ota.straps(stripes, y, 10.0, ["vdd", "tail"] * 3)
         ota.gate(y + 10.0, gates, 0.35)
         ota.tap("ntap1", gates[0][2], gates[0][3], y + 10.65, "vdd")
     low, high = gates[0][2], gates[0][3]
 
-    # pmos cascodes
+    # pmos cascodes, output rails outermost
     y2 = y4 + 24.6
-    stripes, gates = ota.row("pmos", 0.3, 8.5, y2, abba(10, ("topp", "outp", "vbpc"), ("topn", "outn", "vbpc")))
-    ota.straps(stripes, y2, 8.5, ["topp", "outp", "topn", "outn"] * 2)
+    stripes, gates = ota.row("pmos", 0.3, 8.5, y2, abba(15, ("topp", "outp", "vbpc"), ("topn", "outn", "vbpc")))
+    ota.straps(stripes, y2, 8.5, ["outp", "topp", "topn", "outn"])
     ota.gate(y2 + 8.5, gates, 0.3)
 
     # current sources
     y1 = y2 + 9.45
-    stripes, gates = ota.row("pmos", 0.35, 10.0, y1, abba(10, ("vdd", "topp", "vbp"), ("vdd", "topn", "vbp")))
+    stripes, gates = ota.row("pmos", 0.35, 10.0, y1, abba(15, ("vdd", "topp", "vbp"), ("vdd", "topn", "vbp")))
     ota.straps(stripes, y1, 10.0, ["vdd", "topp", "topn"] * 2)
     ota.gate(y1 + 10.0, gates, 0.35)
     ota.tap("ntap1", low, high, y1 + 10.65, "vdd")
@@ -493,12 +497,13 @@ def draw_ota(layout):
 
 # mim array
 UNIT_SIZE = 5.8
-PITCH_X = 7.4
+# bottom plates 1.2 um apart along a row, to keep their side coupling low
+PITCH_X = 8.2
 PITCH_Y = 9.8
 COLUMNS = 13
 ROWS = 9
 ARRAY_LEFT = 11.0
-ARRAY_BOTTOM = 12.8
+ARRAY_BOTTOM = 20.7
 CAP_PAD_PITCH = 3.0
 
 # p units of the 7 x 11 array inside the dummy ring, by array row from the bottom:
@@ -508,9 +513,10 @@ CAP_PAD_PITCH = 3.0
 P_ROWS = {0: "SI0II1SI2SI", 4: "II3II4SII5I", 5: "6SISI7ISS8I"}
 
 # track heights from the unit's MIM corner, p orientation
-BOTTOM_TRACKS = {"out": 4.8, "b": 3.6}
+BOTTOM_TRACKS = {"out": 5.6, "b": 3.6}
 DAC_TRACKS = (2.4, 1.2, 0.0)
 TOP_TRACKS = {"t": -1.2, "x": -1.9}
+METAL3_TRACKS = ("t", "x", "out")
 
 SPINE = ["d%d" % k for k in range(9)] + ["b", "t", "x", "out"]
 CAP_PADS = ["dp%d" % k for k in range(9)] + ["bp", "tp", "xp", "outp", "vss", "outn", "xn", "tn", "bn"] \
@@ -535,9 +541,13 @@ def plates(kind):
 
 
 def spine_offset(base):
-    # xp and outp are neighbours in the pad order; a wider gap keeps their coupling off Ci1
-    step = SPINE[::-1].index(base)
-    return 0.7 * step + (1.3 if step else 0.0)
+    # The out, x, t and b spines keep 2.6 um from the dummy ring and from each other, as those couplings
+    # load the integrator, but x and t stay close, since they are joined while it integrates.
+    offset = 3.4
+    for name in SPINE[::-1]:
+        if name == base:
+            return offset
+        offset += 3.0 if name in ("out", "t", "b") else 0.7
 
 
 def turn(side, x, y):
@@ -564,8 +574,9 @@ def draw_caps(layout):
             place(cell, "cmim", {"w": f"{UNIT_SIZE:g}u", "l": f"{UNIT_SIZE:g}u"}, *unit_origin(row, column))
 
     # plate taps and row tracks, drawn for p and turned for n
-    # Bottom-plate tracks run in Metal4 under their own row, where the plates shield them from the
-    # top plates; their vias sit in the Metal5 rim outside the MIM.
+    # Bottom-plate tracks run under their own row, where the plates shield them from the top plates;
+    # their vias sit in the Metal5 rim outside the MIM. The out track passes under the other plates and
+    # the other tracks under the Ci1 plates, so out runs in Metal3 and the rest in Metal2, well below.
     reach = {}
     for side in ("p", "n"):
         for row, pattern in P_ROWS.items():
@@ -576,15 +587,16 @@ def draw_caps(layout):
             for column, kind in enumerate(pattern):
                 x = x0 + (column + 1) * PITCH_X
                 top, bottom = plates(kind)
-                via(cell, "Metal4", "Metal5", *turn(side, x - 0.3, y0 + tracks[bottom]))
+                metal = "Metal3" if bottom in METAL3_TRACKS else "Metal2"
+                via(cell, metal, "Metal5", *turn(side, x - 0.3, y0 + tracks[bottom]))
                 box(cell, "TopMetal1", *turn(side, x + 2.08, y0 + tracks[top]), *turn(side, x + 3.72, y0 + 1.0))
                 via(cell, "Metal3", "TopMetal1", *turn(side, x + 2.9, y0 + tracks[top]))
                 ends[bottom] = x - 0.3
                 ends[top] = x + 2.9
 
             for base, end in ends.items():
-                metal = "Metal3" if base in TOP_TRACKS else "Metal4"
-                spine = ARRAY_LEFT - 1.1 - spine_offset(base)
+                metal = "Metal3" if base in METAL3_TRACKS else "Metal2"
+                spine = ARRAY_LEFT - spine_offset(base)
                 y = y0 + tracks[base]
                 box(cell, metal, *turn(side, spine - 0.2, y - 0.2), *turn(side, end + 0.2, y + 0.2))
                 via(cell, metal, "Metal5", *turn(side, spine, y))
@@ -600,8 +612,8 @@ def draw_caps(layout):
     for side, sign in (("p", 1), ("n", -1)):
         for base in SPINE:
             net = side_net(base, side)
-            x = ARRAY_X + sign * (ARRAY_LEFT - 1.1 - spine_offset(base) - ARRAY_X)
-            y = ARRAY_BOTTOM - 1.1 - spine_offset(base)
+            x = ARRAY_X + sign * (ARRAY_LEFT - spine_offset(base) - ARRAY_X)
+            y = ARRAY_BOTTOM - spine_offset(base)
             pad = ports[net].center().x
             box(cell, "Metal5", x - 0.2, y - 0.2, x + 0.2, reach[net] + 0.2)
             box(cell, "Metal5", x - 0.2 * sign, y - 0.2, pad + 0.2 * sign, y + 0.2)
@@ -637,6 +649,10 @@ POWER = 2.0
 TRACK_PITCH = 0.8
 STUB = 1.0
 
+# wide spaces below the outputs, the summing nodes and tp, as their couplings load the ota
+CLEARED = ("outp", "outn", "xp", "xn", "tp")
+CLEARANCE = 2.6
+
 
 def track_width(net):
     return POWER if net in ("vss", "vdd") else SIGNAL
@@ -667,6 +683,8 @@ track_y = {}
 y = channel + STUB + 1.0
 for net in tracked:
     width = track_width(net)
+    if net in CLEARED:
+        y += CLEARANCE - (TRACK_PITCH - SIGNAL)
     track_y[net] = (y, y + width)
     y += width + (0.8 if width == POWER else TRACK_PITCH - SIGNAL)
 

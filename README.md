@@ -108,34 +108,38 @@ The first integrator is drawn by `layout/int1.py` (`make layout`; the picture is
 draws three parts as cells of their own, each wired inside itself: the 66 MIM units of both sides in one
 common-centroid array with a ring of 51 dummy units, the DAC units interleaved among Cs1 and Ci1 and the n
 side the p side turned 180 degrees (`draw_caps`); the switches and the common-mode feedback, the n half a
-mirror of the p half (`draw_switches`); and the OTA, its input pair in a dummy-ABBA-dummy row and every other
-pair interdigitated about the centre line (`draw_ota`). A channel of Metal3 tracks joins their pads.
-It is clean in the kit's KLayout DRC and in LVS (Magic and netgen through `signoff run signoff/int1.toml`),
-against `cells/int1.spice` less its wire-load estimates.
+mirror of the p half (`draw_switches`); and the OTA at 30 current-source fingers, its input pair in a
+dummy-A22-B22-A1-B1-B22-A22-dummy row (centroids 0.05 finger apart) and every other pair interdigitated
+about the centre line (`draw_ota`). A channel of Metal3 tracks joins their pads, with wide spaces below
+the outputs, the summing nodes and tp. The output's row tracks in the array run on Metal3 and the other
+bottom-plate tracks on Metal2, under columns 8.2 um apart, so that the outputs keep 7.5 fF to the sampling
+bottom plates. It is clean in the kit's KLayout DRC and in LVS (Magic and netgen through
+`signoff run signoff/int1.toml`), against `cells/int1.spice` less its wire-load estimates. The planted
+layout fault `dac_top_plate_on_summing_node` taps DAC unit 0's top plate from the summing-node track, and
+LVS refuses it.
 
 | figure | value | run |
 |---|---|---|
-| size | 157.5 x 215.7 um, 33,974 um2 | `make layout`, `signoff run signoff/int1.toml` (CI 49fef3f) |
-| extracted wiring capacitance | 2,119 fF | pex of the same run |
-| summing node xp, output outp | 155.8 fF (67.2 fF of it to tp), 206.0 fF | extracted netlist, per net |
+| size | 191.8 x 234.1 um | `make layout` |
+| extracted wiring capacitance | 2,328 fF | `signoff extract signoff/int1.toml int1`, sum of the netlist's capacitors |
+| summing node xp, output outp, bottom plate bp | 165.4 fF (72.6 fF of it to tp), 148.2 fF, 62.9 fF | the same netlist, per net |
 
 Settling error of int1 at the end of integration, mode A (bench `int1_settle`, two steps, the larger shown):
 
 | corner | schematic | extracted | limit |
 |---|---|---|---|
-| tt | 0.031 % | 0.061 % | 0.5 % |
-| ss_cold | 0.135 % | 0.602 % | 0.5 % |
-| ss_hot | 0.451 % | 0.904 % | 0.5 % |
-| ff_hot | 0.023 % | 0.042 % | 0.5 % |
+| tt | | 0.009 % | 0.5 % |
+| ss_cold | | 0.299 % | 0.5 % |
+| ss_hot | 0.156 % | 0.286 % | 0.5 % |
+| ff_hot | | 0.006 % | 0.5 % |
 
-Both columns are from CI 49fef3f: the schematic from `signoff/tacit_mash.toml` (row `settle_int1`), the
-extracted netlist from `signoff/int1.toml` (row `settle_int1_drawn`).
+The extracted column is from `signoff sim signoff/int1.toml int1_settle --corner tt,ss_cold,ss_hot,ff_hot`
+and the schematic figure from `signoff sim signoff/tacit_mash.toml int1_settle --corner ss_hot --samples 0`,
+both on the circuit of this commit before CI; the empty cells were not run there.
 
-The extracted int1 misses at ss_cold and ss_hot, so `signoff/tacit_mash.toml` still simulates int1's
-schematic and the locked rows `settle_int1` and `settle_int1_mismatch` judge the schematic; the miss is
-listed in `signoff/pending`. A schematic run with the extracted amounts of capacitance added on xp, xn, tp,
-tn, outp, outn, bp and bn gave 1.02 % at ss_hot, and with them added inside the OTA instead 0.34 % (bench
-`int1_settle`, `signoff sim` at ss_hot), so the wiring on int1's own nets is the cause.
+`signoff/tacit_mash.toml` does not yet give int1 its layout key, so the locked rows `settle_int1` and
+`settle_int1_mismatch` and every whole-circuit run still simulate int1's schematic (`layout_int1` in
+`signoff/pending`). The extracted int1 has 644 MOS instances against about 90 in the schematic.
 
 ## Running it
 
