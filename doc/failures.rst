@@ -376,6 +376,13 @@ Drops that missed their vias
    schematic, and DRC found Metal2 and Metal4 notches and islands below the minimum area at each via. Fix:
    each drop runs 0.5 um past the stub's end, over its via.
 
+Metal1 risers of the single-finger input devices
+   The input pair at 45 fingers per side has a single-finger device of each side at the centre of its row,
+   and each got the two gate risers of a wide device, 0.14 um apart. The CI run of commit cc8ad29 stopped at
+   the int1 configuration's DRC (M1.b, two places), which the kit's ``run_drc.py`` run by hand with
+   ``--no_density`` had not reported. Fix: a single-finger device gets one riser at its centre, and the
+   layout is checked with ``signoff run signoff/int1.toml --only drc,lvs`` (seconds).
+
 Extracted settling of int1
    The drawn int1 settled to 0.602 % at ss_cold and 0.904 % at ss_hot (bench ``int1_settle`` on the
    extracted netlist, ``signoff run signoff/int1.toml`` in the CI run of commit 64e5324), against 0.135 %

@@ -459,7 +459,9 @@ def draw_ota(layout):
             middle = snap(x1 + 0.15 + 0.58)
             box(ota.cell, "Metal1", middle - 0.08, top - 0.5, middle + 0.08, top + 0.3)
             continue
-        for x in (snap(x1 + (x2 - x1) / 4), snap(x2 - (x2 - x1) / 4)):
+        # one riser on a single-finger device, where two would stand 0.14 um apart (M1.b)
+        risers = [snap((x1 + x2) / 2)] if len(fingers) == 1 else [snap(x1 + (x2 - x1) / 4), snap(x2 - (x2 - x1) / 4)]
+        for x in risers:
             box(ota.cell, "Metal1", x - 0.15, top + 0.2, x + 0.15, rails[net] + 0.2)
             cut(ota.cell, "Via1", x, rails[net])
     for net in ("inp", "inn"):
