@@ -60,11 +60,12 @@ picture: build/gds/int1.gds
 pytest: setup
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
+# every configuration runs, and the target fails after the last if any failed
 signoff: layout
-	@set -e; for config in signoff/*.toml; do \
+	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config; \
-	done
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 test: pytest signoff
 

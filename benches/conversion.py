@@ -225,15 +225,17 @@ def operating_point(folder, vin, vdd, bias):
 
     The operating point diverges from a cold start at ff_hot, and at some inputs at ss_cold and ss_hot, but
     converges from the committed tt point. A circuit far from the committed one (a planted fault that shorts
-    U1 to vcm in p2 stopped there with a step too small) is tried once more from a cold start, which took
-    3.5 minutes for that fault at tt.
+    U1 to vcm in p2 stopped there with a step too small) is tried once more from a cold start with gmin
+    stepping, which converged for that fault at tt in about a minute; source stepping and the transient
+    fallback alone failed there once int1's amplifier had 30 fingers.
     """
     write_deck(folder, "operating_point.sp", vin, vdd, bias, 0, scaled_nodeset(vdd), OPERATING_POINT)
     try:
         simulate(folder, "operating_point.sp")
     except SimulationError as error:
         print(f"note: no operating point from the committed one ({error}); trying again from a cold start")
-        write_deck(folder, "operating_point_cold.sp", vin, vdd, bias, 0, "* cold start: no nodeset", OPERATING_POINT)
+        cold = "* cold start: no nodeset, and gmin stepping before source stepping\n.option gminsteps=10"
+        write_deck(folder, "operating_point_cold.sp", vin, vdd, bias, 0, cold, OPERATING_POINT)
         try:
             simulate(folder, "operating_point_cold.sp")
         except SimulationError as again:

@@ -235,7 +235,9 @@ Planted fault that crashed
    the whole modulator found no operating point at tt from the committed nodeset, and a crash is no catch.
    The patch shorts U1 to vcm through two switches in p2, far from the committed point. Fix: the conversion
    bench tries once more from a cold start when the committed point gives no operating point. The patched
-   run then converges in 3.5 minutes and misses ``loop_residual_tt`` with 1.23 (16 decision errors).
+   run then converged in 3.5 minutes and missed ``loop_residual_tt`` with 1.23 (16 decision errors). With
+   int1's amplifier at 30 fingers the cold start failed as well (CI run of commit 21a85f2), so the cold start
+   now uses gmin stepping, which converged in about a minute.
 
 Integrator bench measures
    The first ``int1_settle`` deck measured ``v(u1p,u1n)`` in ``.meas ... find``, which ngspice 45 does not

@@ -38,60 +38,62 @@ Full scale is the bench reference, refp - refn = 0.6 V about vcm = 0.6 V, a 1.2 
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 49fef3f with an empty HOME ("CI 49fef3f"),
+Every figure below is from `.ci/run` on a clean clone of commit 21a85f2 with an empty HOME ("CI 21a85f2"),
 read from `build/signoff/tacit_mash/spec/values.csv` and the runs' logs, unless a row names another run.
-Figures are from the schematic in transistors, except the drawn int1's own row (next section). Only a
-`signoff run` whose last line is `SIGNOFF PASS` is signed off, and nothing here is. That CI run did not pass:
-`settle_int1_mismatch` had no value for two of its 20 samples (tt samples 3 and 20 stopped with a step too
-small, at 6.3 ns and 207 ns), as in the run of commit 64e5324, and the other 18 gave at most 0.125 %; and
-the planted fault `int2_samples_in_p2` was not caught, because the patched modulator found no operating
-point at tt, which is a crash, not a catch. Both are open for the next change.
+Figures are from the schematic in transistors, except the drawn int1's own rows (next section). Only a
+`signoff run` whose last line is `SIGNOFF PASS` is signed off, and nothing here is. In that run every row
+of `signoff/tacit_mash.toml` was met or pending, and `signoff/int1.toml` ended `SIGNOFF PASS`, but the
+planted fault `int2_samples_in_p2` crashed: its patched modulator found no operating point, from the
+committed point or from a cold start. The cold start now uses gmin stepping (next commit), with which
+the patched `loop_check` run converges and misses `loop_residual_tt`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | wrong comparator decisions (`decisions`, `decisions_corners`) | 0 | 0 | 0 | 0 | 0 |
-| DC error, sinc2 average (`dc_tt` 256 cycles, `dc_corners` 64) | 1 % | 0.0172 % | 0.0106 % | 0.0285 % | 0.0920 % |
-| power, mode A (`power_a`) | 2 mW | 1.57 mW | | | |
-| loop residual (`loop_residual_corners`) | 0.5 | 0.039 | 0.064 | 0.072 | 0.147 |
-| output common mode before the strobe (`common_mode_strobe`) | 20 mV | 7.6 mV | 7.8 mV | 13.1 mV | 16.0 mV |
-| output common mode at the end of p1 (`common_mode_p1`) | 20 mV | 4.4 mV | 5.2 mV | 8.8 mV | 4.7 mV |
-| largest output excursion from vcm (`output_swing`) | 250 mV | 248.0 mV | 222.0 mV | 230.3 mV | 231.6 mV |
-| output common mode 2 us after the supply ramp (`startup`) | 20 mV | 7.0 mV | 4.0 mV | 9.9 mV | 15.8 mV |
+| DC error, sinc2 average (`dc_tt` 256 cycles, `dc_corners` 64) | 1 % | 0.0180 % | 0.0106 % | 0.0163 % | 0.1286 % |
+| power, mode A (`power_a`) | 2 mW | 1.84 mW | | | |
+| loop residual (`loop_residual_corners`) | 0.5 | 0.044 | 0.061 | 0.072 | 0.149 |
+| output common mode before the strobe (`common_mode_strobe`) | 20 mV | 7.0 mV | 4.8 mV | 9.1 mV | 16.3 mV |
+| output common mode at the end of p1 (`common_mode_p1`) | 20 mV | 2.8 mV | 3.6 mV | 7.3 mV | 5.6 mV |
+| largest output excursion from vcm (`output_swing`) | 250 mV | 215.8 mV | 204.8 mV | 210.7 mV | 229.5 mV |
+| output common mode 2 us after the supply ramp (`startup`) | 20 mV | 6.9 mV | 3.5 mV | 7.3 mV | 15.6 mV |
 | stage-one trip points against nominal (`threshold_accuracy`) | 10 mV | 8.6 mV | 7.5 mV | 5.9 mV | 4.3 mV |
 | comparator offset sigma, 40 samples (`comp_offset`) | 10 mV | 6.18 mV (stretch 5 mV missed) | | | |
 | comparator delay (`comp_delay`) | 2 ns | 0.95 ns | 1.46 ns | 1.63 ns | 0.77 ns |
-| OTA gain over +-0.2 V (`ota_gain_swing_corners`) | 50 dB | 54.4 dB | 56.6 dB | 51.2 dB | 51.5 dB |
-| OTA headroom, Vds - Vdsat (`ota_headroom`) | 50 mV | 30.3 mV | 1.2 mV | -24.5 mV | 15.0 mV |
+| OTA gain over +-0.2 V, both amplifiers (`ota_gain_swing_corners`) | 50 dB | 54.4 dB | 56.6 dB | 51.2 dB | 51.5 dB |
+| OTA headroom, Vds - Vdsat (`ota_headroom`) | 50 mV | 30.3 mV | 1.1 mV | -24.5 mV | 15.0 mV |
 | OTA phase margin, differential / common mode (`ota_pm`, `ota_cm_pm`) | 60 / 45 deg | 63.2 / 81.7 | 62.1 / 79.8 | 63.1 / 84.9 | 64.5 / 84.0 |
-| int1 settling, schematic (`settle_int1`) | 0.5 % | 0.031 % | 0.135 % | 0.451 % | 0.023 % |
+| int1 settling, schematic (`settle_int1`) | 0.5 % | 0.005 % | 0.039 % | 0.156 % | 0.009 % |
+| int1 settling, schematic, 20 mismatch samples (`settle_int1_mismatch`) | 0.5 % | 0.039 % | | | |
 | gate oxide of the bootstrapped switches (`switch_oxide`) | 1.32 V | 1.308 V | 1.246 V | 1.203 V | 1.404 V |
 | non-overlap gaps (`clk_gap`, `clk_gap_b`) | 0.3 ns | 0.60 ns | 1.00 ns | 1.00 ns | 0.41 ns |
 
 Rows with a cell left empty are held at tt alone by the specification. `ota_headroom` stays pending as out
 of reach with three recorded attempts, and `switch_oxide` at ff_hot, where the supply is the limit itself,
-with three more (`signoff/pending`). The thinnest met margins are `output_swing` at tt (U1's common mode dips
-about 110 mV at the start of p1, when the comparators' top plates are reset) and `threshold_accuracy`.
+with three more (`signoff/pending`). The thinnest met margins are `threshold_accuracy` at tt and
+`common_mode_strobe` at ff_hot. int1's amplifier has 30 current-source fingers against int2's 20, which
+brought `output_swing` at tt from 248.0 mV to 215.8 mV and power from 1.57 mW to 1.84 mW.
 
 The conversion bench at every corner (16 settling cycles, then 256 measured at tt and 64 elsewhere):
 
 | corner | input | DC error | loop residual | CM before strobe | CM end of p1 | excursion | CPU per cycle |
 |---|---|---|---|---|---|---|---|
-| tt | -0.28 V | 0.0172 % | 0.032 | 7.6 mV | 4.4 mV | 248.0 mV | 7.70 s |
-| tt | 0.05 V | 0.0028 % | 0.039 | 7.5 mV | 2.9 mV | 203.8 mV | 7.79 s |
-| tt | 0.23 V | 0.0159 % | 0.032 | 7.3 mV | 3.8 mV | 218.4 mV | 7.74 s |
-| ss_cold | -0.28 V | 0.0065 % | 0.064 | 7.8 mV | 5.2 mV | 222.0 mV | 7.51 s |
-| ss_cold | 0.05 V | 0.0041 % | 0.039 | 4.8 mV | 3.1 mV | 150.4 mV | 7.50 s |
-| ss_cold | 0.23 V | 0.0106 % | 0.045 | 5.8 mV | 3.3 mV | 200.1 mV | 7.53 s |
-| ss_hot | -0.28 V | 0.0179 % | 0.072 | 13.1 mV | 8.8 mV | 230.3 mV | 7.10 s |
-| ss_hot | 0.05 V | 0.0285 % | 0.057 | 10.3 mV | 6.5 mV | 159.6 mV | 7.14 s |
-| ss_hot | 0.23 V | 0.0138 % | 0.057 | 11.9 mV | 8.0 mV | 207.5 mV | 7.24 s |
-| ff_hot | -0.28 V | 0.0920 % | 0.042 | 15.9 mV | 4.7 mV | 231.6 mV | 7.97 s |
-| ff_hot | 0.05 V | 0.0081 % | 0.031 | 15.8 mV | 4.6 mV | 196.9 mV | 8.12 s |
-| ff_hot | 0.23 V | 0.0838 % | 0.147 | 16.0 mV | 4.7 mV | 230.3 mV | 8.00 s |
+| tt | -0.28 V | 0.0180 % | 0.041 | 7.0 mV | 2.8 mV | 215.8 mV | 7.21 s |
+| tt | 0.05 V | 0.0028 % | 0.040 | 7.0 mV | 2.6 mV | 179.4 mV | 7.26 s |
+| tt | 0.23 V | 0.0121 % | 0.043 | 7.0 mV | 2.8 mV | 198.1 mV | 7.20 s |
+| ss_cold | -0.28 V | 0.0065 % | 0.052 | 4.8 mV | 3.6 mV | 204.8 mV | 6.96 s |
+| ss_cold | 0.05 V | 0.0041 % | 0.044 | 3.8 mV | 3.1 mV | 129.9 mV | 6.99 s |
+| ss_cold | 0.23 V | 0.0106 % | 0.061 | 4.5 mV | 3.2 mV | 180.8 mV | 6.97 s |
+| ss_hot | -0.28 V | 0.0057 % | 0.072 | 9.1 mV | 7.3 mV | 210.7 mV | 6.72 s |
+| ss_hot | 0.05 V | 0.0163 % | 0.054 | 7.7 mV | 6.5 mV | 132.0 mV | 6.71 s |
+| ss_hot | 0.23 V | 0.0138 % | 0.058 | 8.4 mV | 6.8 mV | 188.8 mV | 6.44 s |
+| ff_hot | -0.28 V | 0.1286 % | 0.149 | 16.3 mV | 5.6 mV | 229.5 mV | 7.10 s |
+| ff_hot | 0.05 V | 0.0081 % | 0.028 | 15.6 mV | 4.5 mV | 170.6 mV | 7.21 s |
+| ff_hot | 0.23 V | 0.0838 % | 0.148 | 15.7 mV | 4.7 mV | 208.1 mV | 7.09 s |
 
 Every run made zero wrong decisions, selection errors and word mismatches. CPU per cycle is
 `cpu_s_per_cycle`, with up to twelve runs sharing the machine's cores and one ngspice thread per run.
-That CI run took 3,602 s of wall time, against an aim of 30 minutes.
+That CI run took 3,889 s of wall time, against an aim of 30 minutes.
 
 The comparators take their thresholds through a switched-capacitor front end: each side's capacitor
 holds its tap from p1 and the integrator output from the end of p1 until the strobe, with its top plate
@@ -120,22 +122,23 @@ LVS refuses it.
 
 | figure | value | run |
 |---|---|---|
-| size | 191.8 x 234.1 um | `make layout` |
-| extracted wiring capacitance | 2,328 fF | `signoff extract signoff/int1.toml int1`, sum of the netlist's capacitors |
-| summing node xp, output outp, bottom plate bp | 165.4 fF (72.6 fF of it to tp), 148.2 fF, 62.9 fF | the same netlist, per net |
+| size | 191.8 x 234.1 um, 44,902 um2 | `make layout`, `signoff run signoff/int1.toml` (CI 21a85f2) |
+| extracted wiring capacitance | 2,328 fF | pex of the same run |
+| summing node xp, output outp, bottom plate bp | 165.4 fF (72.6 fF of it to tp), 148.2 fF, 62.9 fF | `signoff extract signoff/int1.toml int1` on the layout of commit cc8ad29, per net |
 
 Settling error of int1 at the end of integration, mode A (bench `int1_settle`, two steps, the larger shown):
 
 | corner | schematic | extracted | limit |
 |---|---|---|---|
-| tt | | 0.009 % | 0.5 % |
-| ss_cold | | 0.299 % | 0.5 % |
+| tt | 0.005 % | 0.009 % | 0.5 % |
+| ss_cold | 0.039 % | 0.299 % | 0.5 % |
 | ss_hot | 0.156 % | 0.286 % | 0.5 % |
-| ff_hot | | 0.006 % | 0.5 % |
+| ff_hot | 0.009 % | 0.006 % | 0.5 % |
 
-The extracted column is from `signoff sim signoff/int1.toml int1_settle --corner tt,ss_cold,ss_hot,ff_hot`
-and the schematic figure from `signoff sim signoff/tacit_mash.toml int1_settle --corner ss_hot --samples 0`,
-both on the circuit of this commit before CI; the empty cells were not run there.
+Both columns are from CI 21a85f2: the schematic from `signoff/tacit_mash.toml` (row `settle_int1`), the
+extracted netlist from `signoff/int1.toml` (row `settle_int1_drawn`, `SIGNOFF PASS`). With 20 current-source
+fingers in int1's amplifier, as int2 still has, the drawn int1 settled to 0.90 % at ss_hot; the steps that
+led to 30 are in `doc/failures.rst` ("Extracted settling of int1").
 
 `signoff/tacit_mash.toml` does not yet give int1 its layout key, so the locked rows `settle_int1` and
 `settle_int1_mismatch` and every whole-circuit run still simulate int1's schematic (`layout_int1` in
