@@ -41,11 +41,12 @@ Full scale is the bench reference, refp - refn = 0.6 V about vcm = 0.6 V, a 1.2 
 Every figure below is from `.ci/run` on a clean clone of commit 21a85f2 with an empty HOME ("CI 21a85f2"),
 read from `build/signoff/tacit_mash/spec/values.csv` and the runs' logs, unless a row names another run.
 Figures are from the schematic in transistors, except the drawn int1's own rows (next section). Only a
-`signoff run` whose last line is `SIGNOFF PASS` is signed off, and nothing here is. In that run every row
-of `signoff/tacit_mash.toml` was met or pending, and `signoff/int1.toml` ended `SIGNOFF PASS`, but the
-planted fault `int2_samples_in_p2` crashed: its patched modulator found no operating point, from the
-committed point or from a cold start. The cold start now uses gmin stepping (next commit), with which
-the patched `loop_check` run converges and misses `loop_residual_tt`.
+`signoff run` whose last line is `SIGNOFF PASS` is signed off. In CI 21a85f2 the planted fault
+`int2_samples_in_p2` crashed, since its patched modulator found no operating point; the cold start of the
+conversion bench now uses gmin stepping. The CI run of commit c92593b, which holds that fix, exited 0 in
+3,582 s: `signoff/int1.toml` ended `SIGNOFF PASS`, `signoff/tacit_mash.toml` `SIGNOFF OPEN` (every failed
+item is in `signoff/pending`), all three planted faults were caught, and every figure in the tables below
+came out the same, except the CPU times.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
