@@ -318,8 +318,10 @@ intrinsic gain of only 15 to 28 there; the cascodes and sinks are now thick-oxid
 int1 must carry.
 
 The plan gives both integrators the same amplifier. Drawn and extracted, int1 settled to 0.90 % at ss_hot
-against 0.5 % (bench ``int1_settle`` on ``signoff/int1.toml``), and tighter wiring alone brought it only to
-0.64 %. Its first 2 to 3 ns of every integration are slewing, since the summing nodes jump about 105 mV when
-p2 starts, so int1's amplifier now has 30 current-source fingers against int2's 20 (every device 1.5 times
-wider at the same densities, 0.27 mW more): 0.29 % at ss_hot and 0.30 % at ss_cold, extracted. The OTA
-benches run both sizes (``ota_dc`` with ``fingers`` 20 and 30, ``ota_loop`` with int1's two loops at 30).
+against 0.5 % (bench ``int1_settle`` on ``signoff/int1.toml``, CI run of commit 64e5324), and tighter wiring
+alone brought it only to 0.64 % (``doc/failures.rst``, "Extracted settling of int1", attempt 2). Its first 2
+to 3 ns of every integration are slewing, since the summing nodes jump about 105 mV when p2 starts, so
+int1's amplifier now has 30 current-source fingers against int2's 20 (every device 1.5 times wider at the
+same densities, 0.27 mW more): 0.29 % at ss_hot and 0.30 % at ss_cold, extracted (CI run of commit 21a85f2).
+The OTA benches run both sizes (``ota_dc`` with ``fingers`` 20 and 30, ``ota_loop`` with int1's two loops at
+30).

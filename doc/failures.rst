@@ -390,10 +390,12 @@ Extracted settling of int1
    extracted netlist, ``signoff run signoff/int1.toml`` in the CI run of commit 64e5324), against 0.135 %
    and 0.451 % on the schematic. The extraction put 156 fF on each summing node against an estimate of
    10 fF, 206 fF on each output against 30 fF, and 31 fF between each output and its sampling bottom plate.
-   Removing single groups of couplings from the extracted netlist at ss_hot showed the outputs' wiring as
-   the largest part (0.53 % without it), and the output to bottom-plate coupling as the worst per fF (0.75 %
+   Removing single groups of couplings from the extracted netlist of commit 45394e8 and rerunning the
+   ss_hot deck of ``signoff sim signoff/int1.toml int1_settle --corner ss_hot`` by hand (0.902 % as it
+   stood) showed the outputs' wiring as the largest part (0.53 % without it), and the output to bottom-plate coupling as the worst per fF (0.75 %
    without its 74 fF): bp steps from the input to refn at the start of every integration and kicks the
-   output through it. The waveform at ss_hot shows why the schematic itself had no margin: the summing
+   output through it. The waveform of the schematic's ss_hot deck (``signoff sim signoff/tacit_mash.toml
+   int1_settle --corner ss_hot``, run by hand with the waveforms written) shows why the schematic itself had no margin: the summing
    nodes jump about 105 mV as p2 starts, the input pair is driven past its linear range, and the output
    slews for the first 2 to 3 ns of the 11.3 ns window. Three attempts:
 
@@ -403,12 +405,22 @@ Extracted settling of int1
       then converged for only two of eight geometry variants.
    2. The same on the one-file script, with the array's columns 8.2 um apart instead of 7.4 um (the bottom
       plates' side coupling), the bottom-plate spine 2.6 um from the DAC spines, and the OTA's output rails
-      outside its cascode rows: each output 128 fF and each bottom plate 63 fF, 7.5 fF between them.
-      0.033 / 0.475 / 0.638 / 0.016 %.
+      outside its cascode rows: each output 128 fF and each bottom plate 63 fF, 7.5 fF between them
+      (``signoff extract``). 0.033 / 0.475 / 0.638 / 0.016 % (``signoff sim signoff/int1.toml int1_settle
+      --corner tt,ss_cold,ss_hot,ff_hot`` on that layout, not committed alone).
    3. As 2, with int1's amplifier at 30 current-source fingers instead of 20 (every device 1.5 times
       wider, the same densities), drawn as such: 0.009 / 0.299 / 0.286 / 0.006 %, schematic 0.156 % at
-      ss_hot. It costs 0.27 mW (1.84 mW at tt in a 32-cycle ``loop_check`` run at -0.28 V). Kept.
+      ss_hot (both in the CI run of commit 21a85f2). It costs 0.27 mW (power_a 1.84 mW at tt, the same
+      run). Kept.
 
    The bias block's reference legs 24 % wider (every amplifier's current up by as much) gave 0.467 % at
-   ss_hot on the first layout, at the cost of vbnc rising to 1.00 V at 1.08 V; not kept.
+   ss_hot on the first layout (the same hand-run ss_hot deck, bias block edited), at the cost of vbnc
+   rising to 1.00 V at 1.08 V; not kept.
+
+DAC unit lost with int1's schematic
+   A trial of int1's layout key in ``signoff/tacit_mash.toml`` (not committed) stopped every whole-circuit
+   run at once with "unknown subckt ... dac_unit" in int2 (``signoff sim signoff/tacit_mash.toml loop_check
+   --corner ff_hot --at vin_dc=0.23``): int2 takes ``dac_unit`` through ``cells/int1.spice``'s includes,
+   which the extracted view replaces. Fix, for when the key is given: ``dac_unit`` becomes a listed cell;
+   with it the same run went through.
 
