@@ -53,13 +53,5 @@ xcin xn outn cap_cmim w=5.8u l=5.8u m=16
 xota xn xp outp outn cmc vbp vbpc vbnc vdd vss ota fingers=30
 xcmfb outp outn cmc vcm vbn p1 p1b p2 p2b vdd vss cmfb
 
-* wire estimates
-xwbp bp vss cparasitic c=15f
-xwbn bn vss cparasitic c=15f
-xwtp tp vss cparasitic c=20f
-xwtn tn vss cparasitic c=20f
-xwxp xp vss cparasitic c=10f
-xwxn xn vss cparasitic c=10f
-xwop outp vss cparasitic c=30f
-xwon outn vss cparasitic c=30f
+* no wire estimates: int1 is drawn (layout/int1.py), and its extracted netlist carries the wiring
 .ends
