@@ -38,63 +38,61 @@ Full scale is the bench reference, refp - refn = 0.6 V about vcm = 0.6 V, a 1.2 
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 21a85f2 with an empty HOME ("CI 21a85f2"),
-read from `build/signoff/tacit_mash/spec/values.csv` and the runs' logs, unless a row names another run.
-Figures are from the schematic in transistors, except the drawn int1's own rows (next section). Only a
-`signoff run` whose last line is `SIGNOFF PASS` is signed off. In CI 21a85f2 the planted fault
-`int2_samples_in_p2` crashed, since its patched modulator found no operating point; the cold start of the
-conversion bench now uses gmin stepping. The CI run of commit c92593b, which holds that fix, exited 0 in
-3,582 s: `signoff/int1.toml` ended `SIGNOFF PASS`, `signoff/tacit_mash.toml` `SIGNOFF OPEN` (every failed
-item is in `signoff/pending`), all three planted faults were caught, and every figure in the tables below
-came out the same, except the CPU times.
+Every figure below is from `.ci/run` on a clean clone of commit e8a1d57 with an empty HOME ("CI e8a1d57"),
+which exited 0 in 5,033 s, read from `build/signoff/tacit_mash/spec/values.csv` and the runs' logs, unless a
+row names another run. int1 is simulated as drawn and extracted in every run that includes it; every other
+block is its schematic in transistors. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+In that run `signoff/int1.toml` ended `SIGNOFF PASS` and `signoff/tacit_mash.toml` `SIGNOFF OPEN` (35 of 46
+spec items met, every failed item in `signoff/pending`), and all three planted faults were caught.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | wrong comparator decisions (`decisions`, `decisions_corners`) | 0 | 0 | 0 | 0 | 0 |
-| DC error, sinc2 average (`dc_tt` 256 cycles, `dc_corners` 64) | 1 % | 0.0180 % | 0.0106 % | 0.0163 % | 0.1286 % |
-| power, mode A (`power_a`) | 2 mW | 1.84 mW | | | |
-| loop residual (`loop_residual_corners`) | 0.5 | 0.044 | 0.061 | 0.072 | 0.149 |
-| output common mode before the strobe (`common_mode_strobe`) | 20 mV | 7.0 mV | 4.8 mV | 9.1 mV | 16.3 mV |
-| output common mode at the end of p1 (`common_mode_p1`) | 20 mV | 2.8 mV | 3.6 mV | 7.3 mV | 5.6 mV |
-| largest output excursion from vcm (`output_swing`) | 250 mV | 215.8 mV | 204.8 mV | 210.7 mV | 229.5 mV |
-| output common mode 2 us after the supply ramp (`startup`) | 20 mV | 6.9 mV | 3.5 mV | 7.3 mV | 15.6 mV |
+| DC error, sinc2 average (`dc_tt` 256 cycles, `dc_corners` 64) | 1 % | 0.1400 % | 0.0505 % | 0.0920 % | 0.1652 % |
+| power, mode A (`power_a`) | 2 mW | 1.86 mW | | | |
+| loop residual (`loop_residual_corners`) | 0.5 | 0.065 | 0.091 | 0.075 | 0.067 |
+| output common mode before the strobe (`common_mode_strobe`) | 20 mV | 12.4 mV | 10.1 mV | 5.2 mV | 12.8 mV |
+| output common mode at the end of p1 (`common_mode_p1`) | 20 mV | 5.3 mV | 1.0 mV | 5.9 mV | 13.7 mV |
+| largest output excursion from vcm (`output_swing`) | 250 mV | 201.9 mV | 176.8 mV | 198.1 mV | 193.2 mV |
+| output common mode 2 us after the supply ramp (`startup`) | 20 mV | 12.7 mV | 9.9 mV | 5.1 mV | 12.9 mV |
 | stage-one trip points against nominal (`threshold_accuracy`) | 10 mV | 8.6 mV | 7.5 mV | 5.9 mV | 4.3 mV |
 | comparator offset sigma, 40 samples (`comp_offset`) | 10 mV | 6.18 mV (stretch 5 mV missed) | | | |
 | comparator delay (`comp_delay`) | 2 ns | 0.95 ns | 1.46 ns | 1.63 ns | 0.77 ns |
 | OTA gain over +-0.2 V, both amplifiers (`ota_gain_swing_corners`) | 50 dB | 54.4 dB | 56.6 dB | 51.2 dB | 51.5 dB |
 | OTA headroom, Vds - Vdsat (`ota_headroom`) | 50 mV | 30.3 mV | 1.1 mV | -24.5 mV | 15.0 mV |
 | OTA phase margin, differential / common mode (`ota_pm`, `ota_cm_pm`) | 60 / 45 deg | 63.2 / 81.7 | 62.1 / 79.8 | 63.1 / 84.9 | 64.5 / 84.0 |
-| int1 settling, schematic (`settle_int1`) | 0.5 % | 0.005 % | 0.039 % | 0.156 % | 0.009 % |
-| int1 settling, schematic, 20 mismatch samples (`settle_int1_mismatch`) | 0.5 % | 0.039 % | | | |
+| int1 settling, extracted (`settle_int1`) | 0.5 % | 0.009 % | 0.299 % | 0.286 % | 0.006 % |
+| int1 settling, extracted, 20 mismatch samples (`settle_int1_mismatch`) | 0.5 % | 0.021 % | | | |
 | gate oxide of the bootstrapped switches (`switch_oxide`) | 1.32 V | 1.308 V | 1.246 V | 1.203 V | 1.404 V |
 | non-overlap gaps (`clk_gap`, `clk_gap_b`) | 0.3 ns | 0.60 ns | 1.00 ns | 1.00 ns | 0.41 ns |
 
 Rows with a cell left empty are held at tt alone by the specification. `ota_headroom` stays pending as out
 of reach with three recorded attempts, and `switch_oxide` at ff_hot, where the supply is the limit itself,
-with three more (`signoff/pending`). The thinnest met margins are `threshold_accuracy` at tt and
-`common_mode_strobe` at ff_hot. int1's amplifier has 30 current-source fingers against int2's 20, which
-brought `output_swing` at tt from 248.0 mV to 215.8 mV and power from 1.57 mW to 1.84 mW.
+with three more (`signoff/pending`). The thinnest met margins are `threshold_accuracy` at tt and `startup`
+and `common_mode_strobe` at tt and ff_hot. With int1 extracted in place of its schematic (CI 21a85f2), the DC
+error at tt and -0.28 V went from 0.0180 % to 0.1400 %, `common_mode_strobe` at tt from 7.0 to 12.4 mV,
+`startup` at tt from 6.9 to 12.7 mV, and the CPU per cycle from 7.2 to 11.2 s.
 
 The conversion bench at every corner (16 settling cycles, then 256 measured at tt and 64 elsewhere):
 
 | corner | input | DC error | loop residual | CM before strobe | CM end of p1 | excursion | CPU per cycle |
 |---|---|---|---|---|---|---|---|
-| tt | -0.28 V | 0.0180 % | 0.041 | 7.0 mV | 2.8 mV | 215.8 mV | 7.21 s |
-| tt | 0.05 V | 0.0028 % | 0.040 | 7.0 mV | 2.6 mV | 179.4 mV | 7.26 s |
-| tt | 0.23 V | 0.0121 % | 0.043 | 7.0 mV | 2.8 mV | 198.1 mV | 7.20 s |
-| ss_cold | -0.28 V | 0.0065 % | 0.052 | 4.8 mV | 3.6 mV | 204.8 mV | 6.96 s |
-| ss_cold | 0.05 V | 0.0041 % | 0.044 | 3.8 mV | 3.1 mV | 129.9 mV | 6.99 s |
-| ss_cold | 0.23 V | 0.0106 % | 0.061 | 4.5 mV | 3.2 mV | 180.8 mV | 6.97 s |
-| ss_hot | -0.28 V | 0.0057 % | 0.072 | 9.1 mV | 7.3 mV | 210.7 mV | 6.72 s |
-| ss_hot | 0.05 V | 0.0163 % | 0.054 | 7.7 mV | 6.5 mV | 132.0 mV | 6.71 s |
-| ss_hot | 0.23 V | 0.0138 % | 0.058 | 8.4 mV | 6.8 mV | 188.8 mV | 6.44 s |
-| ff_hot | -0.28 V | 0.1286 % | 0.149 | 16.3 mV | 5.6 mV | 229.5 mV | 7.10 s |
-| ff_hot | 0.05 V | 0.0081 % | 0.028 | 15.6 mV | 4.5 mV | 170.6 mV | 7.21 s |
-| ff_hot | 0.23 V | 0.0838 % | 0.148 | 15.7 mV | 4.7 mV | 208.1 mV | 7.09 s |
+| tt | -0.28 V | 0.1400 % | 0.065 | 11.7 mV | 5.3 mV | 197.6 mV | 11.18 s |
+| tt | 0.05 V | 0.0148 % | 0.047 | 12.2 mV | 4.3 mV | 165.6 mV | 11.25 s |
+| tt | 0.23 V | 0.0571 % | 0.059 | 12.4 mV | 4.8 mV | 201.9 mV | 11.13 s |
+| ss_cold | -0.28 V | 0.0179 % | 0.087 | 9.9 mV | 1.0 mV | 176.8 mV | 11.11 s |
+| ss_cold | 0.05 V | 0.0407 % | 0.069 | 10.1 mV | 0.9 mV | 133.5 mV | 11.09 s |
+| ss_cold | 0.23 V | 0.0505 % | 0.091 | 9.8 mV | 0.9 mV | 174.2 mV | 11.15 s |
+| ss_hot | -0.28 V | 0.0920 % | 0.075 | 4.7 mV | 5.9 mV | 198.1 mV | 10.46 s |
+| ss_hot | 0.05 V | 0.0285 % | 0.068 | 5.2 mV | 4.6 mV | 133.3 mV | 10.40 s |
+| ss_hot | 0.23 V | 0.0016 % | 0.059 | 4.7 mV | 5.0 mV | 172.3 mV | 10.58 s |
+| ff_hot | -0.28 V | 0.1652 % | 0.067 | 12.8 mV | 13.6 mV | 187.3 mV | 11.53 s |
+| ff_hot | 0.05 V | 0.0163 % | 0.043 | 12.5 mV | 13.4 mV | 140.9 mV | 11.41 s |
+| ff_hot | 0.23 V | 0.0838 % | 0.055 | 12.7 mV | 13.7 mV | 193.2 mV | 11.37 s |
 
 Every run made zero wrong decisions, selection errors and word mismatches. CPU per cycle is
 `cpu_s_per_cycle`, with up to twelve runs sharing the machine's cores and one ngspice thread per run.
-That CI run took 3,889 s of wall time, against an aim of 30 minutes.
+That CI run took 5,033 s of wall time, against an aim of 30 minutes and a cap of 90.
 
 The comparators take their thresholds through a switched-capacitor front end: each side's capacitor
 holds its tap from p1 and the integrator output from the end of p1 until the strobe, with its top plate
@@ -123,27 +121,26 @@ LVS refuses it.
 
 | figure | value | run |
 |---|---|---|
-| size | 191.8 x 234.1 um, 44,902 um2 | `make layout`, `signoff run signoff/int1.toml` (CI 21a85f2) |
+| size | 191.8 x 234.1 um, 44,902 um2 | `make layout`, `signoff run signoff/int1.toml` (CI 21a85f2, e8a1d57) |
 | extracted wiring capacitance | 2,328 fF | pex of the same run |
 | summing node xp, output outp, bottom plate bp | 165.4 fF (72.6 fF of it to tp), 148.2 fF, 62.9 fF | `signoff extract signoff/int1.toml int1` on the layout of commit cc8ad29, per net |
 
 Settling error of int1 at the end of integration, mode A (bench `int1_settle`, two steps, the larger shown):
 
-| corner | schematic | extracted | limit |
+| corner | schematic (CI 21a85f2) | extracted (CI e8a1d57) | limit |
 |---|---|---|---|
 | tt | 0.005 % | 0.009 % | 0.5 % |
 | ss_cold | 0.039 % | 0.299 % | 0.5 % |
 | ss_hot | 0.156 % | 0.286 % | 0.5 % |
 | ff_hot | 0.009 % | 0.006 % | 0.5 % |
 
-Both columns are from CI 21a85f2: the schematic from `signoff/tacit_mash.toml` (row `settle_int1`), the
-extracted netlist from `signoff/int1.toml` (row `settle_int1_drawn`, `SIGNOFF PASS`). With 20 current-source
-fingers in int1's amplifier, as int2 still has, the drawn int1 settled to 0.90 % at ss_hot; the steps that
-led to 30 are in `doc/failures.rst` ("Extracted settling of int1").
-
-`signoff/tacit_mash.toml` does not yet give int1 its layout key, so the locked rows `settle_int1` and
-`settle_int1_mismatch` and every whole-circuit run still simulate int1's schematic (`layout_int1` in
-`signoff/pending`). The extracted int1 has 644 MOS instances against about 90 in the schematic.
+The schematic column is row `settle_int1` of `signoff/tacit_mash.toml` in CI 21a85f2, before int1 had its
+layout key there. The extracted column is the same row in CI e8a1d57, and row `settle_int1_drawn` of
+`signoff/int1.toml` (`SIGNOFF PASS`) gave the same figures in both runs. With 20 current-source fingers in
+int1's amplifier, as int2 still has, the drawn int1 settled to 0.90 % at ss_hot; the steps that led to 30
+are in `doc/failures.rst` ("Extracted settling of int1"). The extracted int1 has 644 MOS instances against
+about 90 in the schematic, and `cells/int1.spice` carries no wire-load estimates since the extraction holds
+the real ones.
 
 ## Running it
 
