@@ -2,7 +2,7 @@ CONFIG := signoff/tacit_mash.toml
 VIN ?= 0.05
 CORNER ?= tt
 
-.PHONY: all setup sim test pytest signoff layout picture nodeset crossed clean
+.PHONY: all setup sim test pytest signoff layout picture nodeset crossed flow clean
 
 all: test
 
@@ -56,6 +56,10 @@ build/lvs/int1.spice: layout/lvs_netlist.py $(INT1_CELLS)
 # the committed picture of the drawn int1
 picture: build/gds/int1.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout INT1_GDS=$< INT1_PNG=doc/int1_layout.png klayout -zz -r layout/picture.py
+
+# the combiner through the stock OpenROAD flow, on one thread, in build/flow
+flow:
+	python3 benches/flow.py build/flow
 
 pytest: setup
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
