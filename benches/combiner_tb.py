@@ -25,12 +25,12 @@ def run(folder):
         if shutil.which(name) is None:
             fail(f"{name} is not installed")
     program = folder / "combiner_tb.vvp"
-    done = subprocess.run(["nice", "-n", "15", "iverilog", "-g2012", "-o", str(program), *map(str, SOURCES)],
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, SOURCES)],
                           capture_output=True, text=True)
     (folder / "iverilog.log").write_text(done.stdout + done.stderr)
     if done.returncode or not program.exists():
         fail(f"iverilog: {(done.stdout + done.stderr).strip()[-500:]}")
-    done = subprocess.run(["nice", "-n", "15", "vvp", "-n", str(program), f"+params={PARAMETERS}"],
+    done = subprocess.run(["vvp", "-n", str(program), f"+params={PARAMETERS}"],
                           capture_output=True, text=True, cwd=folder)
     output = done.stdout + done.stderr
     (folder / "combiner_tb.log").write_text(output)

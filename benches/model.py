@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from tacit_mash import measure, spectrum  # noqa: E402
 from tacit_mash.model import Model, ModelError  # noqa: E402
+from tacit_mash.params import ParameterError, block_parameters, read_parameters  # noqa: E402
 
 RECORD = 16384           # cycles in each spectrum
 WARMUP = 256             # cycles run before the record
@@ -35,15 +36,6 @@ GAINS = ["ota1_a_gain_db", "ota1_b_gain_db", "ota2_a_gain_db", "ota2_b_gain_db"]
 def fail(message):
     print(f"model failed: {message}")
     sys.exit(1)
-
-
-def scalars(path):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.partition("#")[0].split()
-        if len(words) == 2:
-            values[words[0]] = float(words[1])
-    return values
 
 
 def tone_run(model, parameters, mode, **settings):
@@ -100,16 +92,14 @@ def main():
         print(f"note: parameters from {parameters}, not from block simulations at this corner")
     else:
         try:
-            from tacit_mash.params import block_parameters
-        except ImportError as error:
-            fail(f"no block parameters: {error}")
-        try:
             parameters = Path(block_parameters(folder))
         # any failure of the block simulations fails the bench
         except Exception as error:  # noqa: BLE001
             fail(f"block parameters: {type(error).__name__}: {error}")
-    if not parameters.is_file():
-        fail(f"{parameters}: no parameter file")
+    try:
+        gains = read_parameters(parameters)
+    except ParameterError as error:
+        fail(str(error))
 
     try:
         model = Model(folder / "model")
@@ -117,7 +107,6 @@ def main():
     except (ModelError, spectrum.SpectrumError, OSError) as error:
         fail(f"{type(error).__name__}: {error}")
 
-    gains = scalars(parameters)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"note: {model.runs} runs of {WARMUP} + {RECORD} cycles, -6 dBFS ({AMPLITUDE} V peak), {WINDOW} window, "
           f"band edge fs / (2 OSR): mode A bin {MODES['a']['tone_bin']} of OSR {MODES['a']['osr']}, "
@@ -130,8 +119,7 @@ def main():
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     for name in GAINS:
-        if name in gains:
-            print(f"{name} = {gains[name]:.6g}")
+        print(f"{name} = {gains[name]:.6g}")
     print(f"model_cpu_s = {time.process_time() - start + children.ru_utime + children.ru_stime:.6g}")
 
 

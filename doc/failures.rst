@@ -424,3 +424,17 @@ DAC unit lost with int1's schematic
    which the extracted view replaces. Fix, for when the key is given: ``dac_unit`` becomes a listed cell;
    with it the same run went through.
 
+
+Model bench stopped by a low-gain amplifier
+   The model bench first failed its run when the fitted output tone was more than 0.5 dB from the 0.3 V input.
+   A parameter file whose amplifier curves had 80 times the input error (about 17 dB of gain, tried with
+   ``python3 benches/model.py --params`` on an edited copy of ``tests/cases/model_params_tt.txt``) then ended in
+   an error instead of a low SNDR, so a slip of that kind could never fail a row. Fix: the tolerance is 3 dB, which
+   still stops a model scaled by 2 (6 dB), and the SNDR rows judge the rest. The same file then gave
+   sndr_a 42.9 dB and sndr_b 47.4 dB.
+
+Clock tree without parasitics in the combiner's flow
+   The stock flow's clock buffers and nets take their names from the port ``in[10]``. OpenRCX writes those
+   brackets unescaped in the SPEF, and ``read_spef`` then annotated none of the tree (29 warnings STA-1650 and
+   STA-1648 in the flow's own final report). Fix: ``flow/post_cts.tcl`` renames those nets and instances once
+   the tree is built, and ``benches/flow.py`` fails if any driver is left without parasitics.

@@ -9,7 +9,6 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model" / "mash.sv", ROOT / "model" / "mash_tb.sv", ROOT / "rtl" / "combiner.sv"]
-NICE = ["nice", "-n", "15"]
 FACTORS = ("cs1", "cu1", "cs2", "cu2")
 
 LINE = re.compile(r"(\d+) (\S+) ([01]{7}) ([01]{3}) (-?\d+) (\S+) (\S+)")
@@ -31,7 +30,7 @@ def build(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     program = folder / "mash.vvp"
-    done = subprocess.run([*NICE, tool("iverilog"), "-g2012", "-o", str(program), *map(str, SOURCES)],
+    done = subprocess.run([tool("iverilog"), "-g2012", "-o", str(program), *map(str, SOURCES)],
                           capture_output=True, text=True)
     (folder / "iverilog.log").write_text(done.stdout + done.stderr)
     if done.returncode or not program.exists():
@@ -98,7 +97,7 @@ class Model:
                      f"+mismatch_seed={int(mismatch_seed)}", f"+noise_seed={int(noise_seed)}", f"+noise={int(bool(noise))}",
                      *(f"+{name}_factor={float(value)!r}" for name, value in zip(FACTORS, factors))]
         record.unlink(missing_ok=True)
-        done = subprocess.run([*NICE, tool("vvp"), "-n", str(self.program), *arguments], capture_output=True, text=True)
+        done = subprocess.run([tool("vvp"), "-n", str(self.program), *arguments], capture_output=True, text=True)
         output = done.stdout + done.stderr
         (self.folder / f"record_{self.runs}.log").write_text(" ".join(arguments) + "\n" + output)
         if done.returncode or re.search(r"(?m)^(FATAL|ERROR|VVP ERROR)", output):

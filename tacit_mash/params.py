@@ -284,7 +284,7 @@ def run_deck(folder, name, text):
     (folder / name).write_text(text)
     log = folder / name.replace(".sp", ".log")
     with open(log, "w") as handle:
-        done = subprocess.run(["nice", "-n", "15", "ngspice", "-b", name], cwd=folder, stdout=handle,
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle,
                               stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
     trouble = [line for line in output.split("\n") if line.lower().startswith(("error", "fatal"))

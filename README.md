@@ -169,9 +169,11 @@ the results are kept in `doc/corners.rst`.
 | folder | contents |
 |---|---|
 | cells | one SPICE subcircuit per block; `tacit_mash.spice` joins them |
-| benches | ngspice decks, and `conversion.py`, the whole-modulator bench |
-| rtl | the combiner in SystemVerilog |
-| tacit_mash | measurement code of the conversion bench |
+| benches | ngspice decks; `conversion.py`, the whole-modulator bench; `model.py`, the real-number model bench with its block decks `params_*.sp`; the combiner's testbench, reset test and OpenROAD flow runners |
+| rtl | the combiner in SystemVerilog, its self-checking testbench and its reset test |
+| model | the real-number model of the modulator in SystemVerilog, and its testbench |
+| flow | the combiner's configuration and constraints for the stock OpenROAD flow |
+| tacit_mash | measurement code of the benches, the model's runner and the parameter benches' code |
 | tests | pytest tests of the measurement code, and planted faults in `tests/faults` |
 | layout | the klayout.db script that draws int1, the LVS netlist filter and the picture script |
 | signoff | the locked limits, the project's configuration and the pending list |
