@@ -44,7 +44,7 @@ crossed: layout
 PDK_ROOT ?= /opt/pdk
 INT1_CELLS := cells/int1.spice cells/ota.spice cells/cmfb.spice cells/bootswitch.spice cells/dac_unit.spice
 
-layout: build/gds/int1.gds build/lvs/int1.spice
+layout: build/gds/int1.gds build/lvs/int1.spice build/pex/int1.spice
 
 build/gds/int1.gds: layout/int1.py
 	mkdir -p build/gds
@@ -52,6 +52,11 @@ build/gds/int1.gds: layout/int1.py
 
 build/lvs/int1.spice: layout/lvs_netlist.py $(INT1_CELLS)
 	python3 layout/lvs_netlist.py cells/int1.spice $@
+
+# Magic's extraction through signoff, with parallel fingers merged: the netlist that every whole-circuit run takes
+build/pex/int1.spice: build/gds/int1.gds build/lvs/int1.spice layout/merge_devices.py
+	signoff extract signoff/int1.toml int1 --to build/extracted
+	python3 layout/merge_devices.py build/extracted/int1.spice $@
 
 # the committed picture of the drawn int1
 picture: build/gds/int1.gds

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model" / "mash.sv", ROOT / "rtl" / "combiner_tb.sv", ROOT / "rtl" / "combiner.sv"]
 # nominal parameters serve, since the bench judges the combiner's words and not the loop's figures
-PARAMETERS = ROOT / "tests" / "cases" / "model_params_tt.txt"
+PARAMETERS = ROOT / "model" / "nominal_params.txt"
 FIGURES = ("words_checked", "word_min", "word_max", "failures")
 
 

@@ -2,7 +2,9 @@
 
 --window N measures N cycles after the 16 settling cycles instead of 256, and --corner-window N does so at every
 corner but tt. A DC error is printed for windows of 64 cycles or more; the loop_check bench uses 32, enough to judge
-the loop residual, the decisions and the unit selections.
+the loop residual, the decisions and the unit selections. Where a DC error is printed, the real-number model runs at
+the same input with mode A's parameters from this corner's block decks, and model_gap_pct is the distance between
+the two averages of the same window.
 Each run first finds its operating point from the committed tt point in benches/conversion.nodeset and writes it to
 nodeset.inc in its folder, and the transient starts from there. `make nodeset` makes the committed point anew from a
 tt run.
@@ -23,6 +25,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tacit_mash import measure  # noqa: E402
+from tacit_mash.model import ModelError, dc_words  # noqa: E402
+from tacit_mash.params import ParameterError, block_parameters  # noqa: E402
 
 PERIOD = 25e-9          # mode A, fs = 40 MHz
 SETTLING = 16
@@ -326,6 +330,22 @@ def figures(waves, events, vin, vdd, count):
     } | {f"{name}_{end}_v": float(pick(level)) for name, level in modes.items() for end, pick in (("min", np.min), ("max", np.max))}
 
 
+def model_figures(folder, vin, count, average):
+    """The model at the same DC input, with mode A's parameters from this corner's block decks, averaged over the
+    same window as the transistors."""
+    folder.mkdir(exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        parameters = block_parameters(folder, modes=("a",))
+        words = dc_words(parameters, vin, SETTLING + count, folder)
+        model_average = measure.sinc2_average(words, count)
+    except (ParameterError, ModelError, measure.MeasureError, KeyError, OSError) as error:
+        fail(f"model: {type(error).__name__}: {error}")
+    return {"model_gap_pct": measure.gap_pct(average, model_average), "model_average_word": model_average,
+            "model_error_pct": measure.error_pct(model_average, vin),
+            "model_cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--window", type=int, default=measure.WINDOW, help="measured cycles after the settling ones")
@@ -352,6 +372,8 @@ def main():
     except (measure.MeasureError, KeyError, OSError) as error:
         fail(f"{type(error).__name__}: {error}")
     values["cpu_s_per_cycle"] = seconds / (SETTLING + window)
+    if "average_word" in values:
+        values |= model_figures(folder / "model", vin, window, values["average_word"])
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

@@ -428,7 +428,7 @@ DAC unit lost with int1's schematic
 Model bench stopped by a low-gain amplifier
    The model bench first failed its run when the fitted output tone was more than 0.5 dB from the 0.3 V input.
    A parameter file whose amplifier curves had 80 times the input error (about 17 dB of gain, tried with
-   ``python3 benches/model.py --params`` on an edited copy of ``tests/cases/model_params_tt.txt``) then ended in
+   ``python3 benches/model.py --params`` on an edited copy of ``model/nominal_params.txt``) then ended in
    an error instead of a low SNDR, so a slip of that kind could never fail a row. Fix: the tolerance is 3 dB, which
    still stops a model scaled by 2 (6 dB), and the SNDR rows judge the rest. The same file then gave
    sndr_a 42.9 dB and sndr_b 47.4 dB.

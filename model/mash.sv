@@ -119,6 +119,13 @@ module mash_model (
         return scalar_value[scalar_index(name)];
     endfunction
 
+    // a name such as settle1_b or ota2_b_curve belongs to one mode
+    function automatic bit of_mode(string name, string letter);
+        for (int i = 0; i + 2 < name.len(); i++)
+            if ((name[i] == "1" || name[i] == "2") && name[i + 1] == "_" && name[i + 2] == letter[0]) return 1;
+        return 0;
+    endfunction
+
     task automatic name_entries;
         string names [0:SCALARS-1];
         names = '{"temp_k", "vdd", "cu_f", "cu_sigma",
@@ -139,12 +146,14 @@ module mash_model (
         thr2_count = 0;
     endtask
 
-    task automatic read_parameters(string path);
+    // the other mode's entries may be left out of a file made for one mode
+    task automatic read_parameters(string path, string run_mode);
         int fd, line_number, index;
-        string line, where;
+        string line, where, other;
         real first, second;
         string mode_names [0:3];
         mode_names = '{"1_a", "1_b", "2_a", "2_b"};
+        other = run_mode == "a" ? "b" : "a";
         name_entries();
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "%s: cannot be opened", path);
@@ -191,11 +200,12 @@ module mash_model (
 
         // completeness
         for (int i = 0; i < SCALARS; i++)
-            if (!scalar_seen[i]) $fatal(1, "%s: %s is missing", path, scalar_name[i]);
+            if (!scalar_seen[i] && !of_mode(scalar_name[i], other)) $fatal(1, "%s: %s is missing", path, scalar_name[i]);
         if (thr1_count != 7 || thr2_count != 3) $fatal(1, "%s: %0d thr1 and %0d thr2 lines, not 7 and 3", path, thr1_count, thr2_count);
         for (int i = 1; i < 7; i++) if (thr1[i + 1] <= thr1[i]) $fatal(1, "%s: thr1 is not ascending", path);
         for (int i = 1; i < 3; i++) if (thr2[i + 1] <= thr2[i]) $fatal(1, "%s: thr2 is not ascending", path);
         for (int c = 0; c < 4; c++) begin
+            if (curve_count[c] == 0 && of_mode(curve_name[c], other)) continue;
             if (curve_count[c] < 9) $fatal(1, "%s: %s has %0d points, fewer than 9", path, curve_name[c], curve_count[c]);
             if (curve_u[c][0] > -0.4 + 1e-6 || curve_u[c][curve_count[c] - 1] < 0.4 - 1e-6)
                 $fatal(1, "%s: %s does not span -0.4 to 0.4 V", path, curve_name[c]);
@@ -205,6 +215,7 @@ module mash_model (
         if (value("temp_k") <= 0 || value("cu_f") <= 0 || value("cu_sigma") < 0)
             $fatal(1, "%s: temp_k and cu_f must be positive, cu_sigma not negative", path);
         foreach (mode_names[i]) begin
+            if (!scalar_seen[scalar_index({"settle", mode_names[i]})] && of_mode(mode_names[i], other)) continue;
             if (value({"settle", mode_names[i]}) < 0 || value({"settle", mode_names[i]}) >= 1)
                 $fatal(1, "%s: settle%s lies outside 0 to 1", path, mode_names[i]);
             if (value({"noise", mode_names[i], "_v2"}) < 0) $fatal(1, "%s: noise%s_v2 is negative", path, mode_names[i]);
@@ -321,7 +332,7 @@ module mash_model (
         mismatch_state = mismatch_seed;
         noise_state = noise_seed;
 
-        read_parameters(parameter_file);
+        read_parameters(parameter_file, mode);
         build_stage(1, cs1_factor, cu1_factor);
         build_stage(2, cs2_factor, cu2_factor);
         noise_label = "noise off";

@@ -200,6 +200,11 @@ def error_pct(average_word, vin):
     return abs(average_word * LSB - vin) / SPAN * 100
 
 
+def gap_pct(first_word, second_word):
+    """Distance between two averaged outputs (FS/8 units), % of the span."""
+    return abs(first_word - second_word) * LSB / SPAN * 100
+
+
 def average_power(time, sources, start, stop):
     """Mean power that the sources deliver between start and stop; each source is (volts, amperes out of it)."""
     time = np.asarray(time, float)

@@ -20,6 +20,7 @@ CURVE_POINTS = 9
 CURVE_SPAN = 0.4        # volts of u either side of zero that every curve must reach
 STAGES = {1: {"fingers": 30, "summing": 0.355}, 2: {"fingers": 20, "summing": 0.35}}
 MODES = {"a": {"mode_b": 0, "period": PERIOD_A}, "b": {"mode_b": 1, "period": PERIOD_B}}
+MODE_NAMES = tuple(MODES)
 NOISE_PREFIXES = ("xota.", "xbias.")
 
 SCALARS = ["temp_k", "vdd", "cu_f", "cu_sigma", "cs1_units", "ci1_units", "dac1_units", "cs2_units", "ci2_units",
@@ -374,21 +375,34 @@ def amplifier_noise(path, prefixes=NOISE_PREFIXES):
 
 # parameter file
 
-def write_parameters(path, values, comments):
+def mode_of(name):
+    """The mode letter of a per-mode entry (settle1_b, ota2_a_curve), or None."""
+    match = re.search(r"[12]_([ab])(?:_|$)", name)
+    return match[1] if match else None
+
+
+def wanted(names, modes):
+    return [name for name in names if mode_of(name) in (None, *modes)]
+
+
+def write_parameters(path, values, comments, modes=MODE_NAMES):
     lines = [f"# model parameters at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, from block simulations"]
-    for name in SCALARS:
+    if tuple(modes) != MODE_NAMES:
+        lines.append(f"# mode {', '.join(modes)} only")
+    for name in wanted(SCALARS, modes):
         if name in comments:
             lines.append(f"# {comments[name]}")
         lines.append(f"{name} {values[name]:.8g}")
     for name in LISTS:
         lines += [f"{name} {value:.8g}" for value in values[name]]
-    for name in CURVES:
+    for name in wanted(CURVES, modes):
         lines += [f"{name} {u:.8g} {e:.8g}" for u, e in values[name]]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_parameters(path):
-    """The parameter file as {name: value, list name: [values], curve name: [(u, e)]}."""
+def read_parameters(path, modes=MODE_NAMES):
+    """The parameter file as {name: value, list name: [values], curve name: [(u, e)]}; the entries of modes
+    outside modes may be left out."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -420,21 +434,25 @@ def read_parameters(path):
             curves[name].append(tuple(numbers))
         else:
             raise ParameterError(f"{path}:{number}: unknown name {name}")
-    missing = [name for name in SCALARS if name not in values]
+    missing = [name for name in wanted(SCALARS, modes) if name not in values]
     if missing:
         raise ParameterError(f"{path}: missing {', '.join(missing)}")
     for name, size in LISTS.items():
         if len(lists[name]) != size or lists[name] != sorted(lists[name]):
             raise ParameterError(f"{path}: {name} needs {size} ascending values, has {lists[name]}")
-    for name, points in curves.items():
+    for name, points in list(curves.items()):
+        if not points and name not in wanted(CURVES, modes):
+            del curves[name]
+            continue
         check_curve(points, f"{path}: {name}")
     return values | lists | curves
 
 
 # the bench
 
-def block_parameters(folder):
-    """Run every block deck for this corner in the folder and write folder/params.txt; return its path."""
+def block_parameters(folder, modes=MODE_NAMES):
+    """Run the block decks of these modes for this corner in the folder and write folder/params.txt; return its
+    path."""
     folder = Path(folder)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
@@ -464,7 +482,8 @@ def block_parameters(folder):
     # amplifier curves
     input_capacitance = {}
     for stage, setting in STAGES.items():
-        for mode, timing in MODES.items():
+        for mode in modes:
+            timing = MODES[mode]
             name = f"params_ota_{stage}{mode}.sp"
             text = deck("params_ota.sp", fingers=setting["fingers"], summing=setting["summing"], mode_b=timing["mode_b"])
             points, gain, cin = curve_figures(run_deck(folder, name, text), name)
@@ -479,7 +498,8 @@ def block_parameters(folder):
 
     # settling, each mode against a run at four times its period
     for stage in STAGES:
-        for mode, timing in MODES.items():
+        for mode in modes:
+            timing = MODES[mode]
             steps = []
             for multiple in (1, REFERENCE):
                 name = f"params_settle_{stage}{mode}_{multiple}.sp"
@@ -493,7 +513,8 @@ def block_parameters(folder):
 
     # noise estimates
     for stage, counted in ((1, stage_one), (2, stage_two)):
-        for mode, timing in MODES.items():
+        for mode in modes:
+            timing = MODES[mode]
             name = f"params_noise_{stage}{mode}.sp"
             text = deck("params_noise.sp", fingers=STAGES[stage]["fingers"], summing=STAGES[stage]["summing"],
                         mode_b=timing["mode_b"], cs_units=counted["cs"], ci_units=counted["ci"],
@@ -504,8 +525,8 @@ def block_parameters(folder):
                                "phase, 10 kHz to 100 GHz, switches and kT/C left out")
 
     path = folder / "params.txt"
-    write_parameters(path, values, comments)
-    read_parameters(path)
+    write_parameters(path, values, comments, modes)
+    read_parameters(path, modes)
     for stage, counted in ((1, stage_one), (2, stage_two)):
         if counted["plate_wire_f"]:
             with open(path, "a") as handle:

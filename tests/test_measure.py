@@ -165,6 +165,14 @@ def test_error_pct():
     assert measure.error_pct(-2.0, 0.15) == pytest.approx(100 * 0.3 / 1.2)
 
 
+def test_gap_pct_either_order():
+    # one unit of FS/8 is 0.075 V, 6.25 % of the 1.2 V span
+    assert measure.gap_pct(1.0, 0.0) == pytest.approx(6.25)
+    assert measure.gap_pct(0.0, 1.0) == pytest.approx(6.25)
+    assert measure.gap_pct(0.52, 0.5) == pytest.approx(0.125)
+    assert measure.gap_pct(-0.5, -0.5) == 0
+
+
 def test_average_power_constant_and_window():
     time = np.linspace(0, 10e-9, 101)
     volts = np.full(time.size, 1.2)

@@ -6,7 +6,7 @@ import pytest
 from tacit_mash import measure
 from tacit_mash.model import Model, ModelError, dc_words
 
-NOMINAL = Path(__file__).parent / "cases" / "model_params_tt.txt"
+NOMINAL = Path(__file__).resolve().parents[1] / "model" / "nominal_params.txt"
 CYCLES = 272
 
 
@@ -75,7 +75,7 @@ def edited(tmp_path, change):
 
 CHANGES = {
     "unknown name": lambda lines: lines + ["cx1_units 8"],
-    "missing name": lambda lines: [line for line in lines if not line.startswith("settle2_b")],
+    "missing name": lambda lines: [line for line in lines if not line.startswith("settle2_a")],
     "twice": lambda lines: lines + ["cu_f 50e-15"],
     "not a number": lambda lines: [line.replace("cs1_units 8", "cs1_units 8x") for line in lines],
     "no value": lambda lines: [line.replace("cp1_f 20e-15", "cp1_f") for line in lines],
@@ -95,3 +95,25 @@ def test_bad_parameter_file_fails(model, tmp_path, change):
 def test_missing_parameter_file_fails(model, tmp_path):
     with pytest.raises(ModelError):
         model.run(tmp_path / "none.txt", 8)
+
+
+# a file made for one mode
+
+def mode_a_only(lines):
+    return [line for line in lines if not any(line.startswith(f"{part}_b") for part in
+                                              ("ota1", "ota2", "settle1", "settle2", "noise1", "noise2"))]
+
+
+def test_file_for_mode_a_runs_mode_a_alone(model, tmp_path):
+    path = edited(tmp_path, mode_a_only)
+    assert "settle1_b" not in path.read_text()
+    record = model.run(path, CYCLES, offset=0.05, noise=False)
+    assert average(record) == pytest.approx(0.05, abs=0.001 * measure.SPAN)
+    with pytest.raises(ModelError, match="missing"):
+        model.run(path, 8, mode="b")
+
+
+def test_file_for_mode_a_still_needs_a_curve_of_mode_a(model, tmp_path):
+    path = edited(tmp_path, lambda lines: [line for line in mode_a_only(lines) if not line.startswith("ota2_a_curve")])
+    with pytest.raises(ModelError, match="ota2_a_curve"):
+        model.run(path, 8)

@@ -81,6 +81,23 @@ def test_bad_parameter_files_fail(name, message):
         params.read_parameters(CASES / name)
 
 
+def test_file_of_one_mode(tmp_path):
+    values = params.read_parameters(CASES / "params_good.txt")
+    params.write_parameters(tmp_path / "params.txt", values, {}, modes=("a",))
+    text = (tmp_path / "params.txt").read_text()
+    assert "settle1_a" in text and "ota2_a_curve" in text
+    assert "settle1_b" not in text and "noise2_b_v2" not in text and "ota1_b_curve" not in text
+    alone = params.read_parameters(tmp_path / "params.txt", modes=("a",))
+    assert alone["thr1"] == values["thr1"] and alone["settle2_a"] == values["settle2_a"]
+    with pytest.raises(params.ParameterError, match="missing ota1_b_gain_db"):
+        params.read_parameters(tmp_path / "params.txt")
+
+
+def test_mode_of_names():
+    assert [params.mode_of(name) for name in ("settle1_b", "ota2_a_curve", "noise1_a_v2", "cs1_units", "thr1")] == [
+        "b", "a", "a", None, None]
+
+
 def test_written_file_reads_back(tmp_path):
     values = params.read_parameters(CASES / "params_good.txt")
     params.write_parameters(tmp_path / "params.txt", values, {"cu_f": "a comment"})
