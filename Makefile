@@ -2,7 +2,7 @@ CONFIG := signoff/tacit_mash.toml
 VIN ?= 0.05
 CORNER ?= tt
 
-.PHONY: all setup sim test pytest signoff layout picture nodeset crossed flow clean
+.PHONY: all setup sim test pytest signoff layout picture plots nodeset crossed flow clean
 
 all: test
 
@@ -62,6 +62,12 @@ build/pex/int1.spice: build/gds/int1.gds build/lvs/int1.spice layout/merge_devic
 picture: build/gds/int1.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout INT1_GDS=$< INT1_PNG=doc/int1_layout.png klayout -zz -r layout/picture.py
 
+# the datasheet's curves, from the folders of a whole signoff run (make test) with its model and int1_settle runs
+RUN ?= build/signoff/tacit_mash
+plots: setup
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check matplotlib
+	$(VENV)/bin/python doc/plots.py $(RUN)
+
 # the combiner through the stock OpenROAD flow, on one thread, in build/flow
 flow:
 	python3 benches/flow.py build/flow
@@ -69,11 +75,21 @@ flow:
 pytest: setup
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
-# every configuration runs, and the target fails after the last if any failed
+# every configuration runs at once, each into its own log, printed whole once all have ended; the target fails
+# if any failed. int1's configuration needs only four cores for its first minutes, which the whole modulator's
+# long runs then share.
 signoff: layout
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build/logs; status=0; pids=; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	  log=build/logs/$$(basename $$config .toml).signoff.log; \
+	  ( signoff run $$config > $$log 2>&1; echo "exit $$?" >> $$log ) & pids="$$pids $$!"; \
+	done; wait $$pids; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  log=build/logs/$$(basename $$config .toml).signoff.log; \
+	  echo "== signoff run $$config"; sed '$$d' $$log; \
+	  [ "$$(tail -n 1 $$log)" = "exit 0" ] || status=1; \
 	done; exit $$status
 
 test: pytest signoff

@@ -325,3 +325,33 @@ int1's amplifier now has 30 current-source fingers against int2's 20 (every devi
 same densities, 0.27 mW more): 0.29 % at ss_hot and 0.30 % at ss_cold, extracted (CI run of commit 21a85f2).
 The OTA benches run both sizes (``ota_dc`` with ``fingers`` 20 and 30, ``ota_loop`` with int1's two loops at
 30).
+
+Findings of the model and the logic
+-----------------------------------
+
+The plan expects a slip in one block to show in the model's figures. The sturdy MASH hides most of them.
+With the tt parameters of the block decks edited by hand and run through the model bench (``python3
+benches/model.py --params``), Ci1 drawn with 8 units in place of 16 gave sndr_a 49.7 dB and sndr_b 63.9 dB
+against rows of 48 and 60 dB, Cs2 drawn with 32 units gave 54.6 and 65.6 dB and a coefficient loss of
+2.99 dB, and the bias block's vbnc leg left open (amplifier curves from ``params_ota.sp`` on the edited
+netlist) gave 56.8 and 63.7 dB. A row moves only below about 24 dB of amplifier gain (sndr_b 59.3 dB) or
+with thirty times the amplifier noise (53.5 dB). No planted circuit fault moves a model figure yet, and
+``fault_model`` stays in ``signoff/pending`` with these attempts.
+
+ngspice's own integrated noise totals (``setplot noise2``) disagree with the integral of its spectrum when
+PSP devices are present, so ``tacit_mash/params.py`` integrates the amplifier's output spectrum itself and
+keeps only the amplifier's and the bias block's devices.
+
+The plan's R8 prices a whole-circuit cycle from the schematic. Drawn, int1 extracted by Magic holds every
+finger as an instance of its own, 644 PSP instances where the schematic has 47 lines, and a cycle took 7.2 s
+of CPU before the extraction and 11.2 s after (CI runs of commits 21a85f2 and e8a1d57). The CI run with the
+model bench added passed the 2-hour cap. Whole-circuit runs now take Magic's extraction with parallel
+fingers merged (``layout/merge_devices.py``), which signoff matches against the schematic as the project's
+own extraction. The same 12.5-cycle ss_hot deck took 196 s of CPU with Magic's netlist and 139 s merged,
+with both runs sharing the machine, and the int1_settle step agreed to 0.1 uV.
+
+The combiner is specified for thermometer codes. On a bubble code (t3 high with t2 low) V1m, taken from
+comparators 2, 4 and 6, no longer brackets V1, YLS reaches 3 in place of 1, and the 5-bit output word, which
+spans -13 to 13 on thermometer codes, can wrap (read from ``rtl/combiner.sv``, not simulated). The comparators' decisions are checked against their inputs
+in every whole-circuit run (``decisions``), so no bubble reaches it there, and the self-checking bench
+drives it from the model's thermometer decisions only.

@@ -438,3 +438,20 @@ Clock tree without parasitics in the combiner's flow
    brackets unescaped in the SPEF, and ``read_spef`` then annotated none of the tree (29 warnings STA-1650 and
    STA-1648 in the flow's own final report). Fix: ``flow/post_cts.tcl`` renames those nets and instances once
    the tree is built, and ``benches/flow.py`` fails if any driver is left without parasitics.
+
+CI past its time limit with the model bench
+   The CI run of the commit that added the model bench (4 model runs of about 800 s of CPU each beside the 12
+   conversion runs) did not finish within the 2-hour cap; its report stopped after the goals line. Cause: the
+   extracted int1 held each transistor finger as its own PSP instance (644 against 47 schematic lines), so
+   every whole-circuit cycle and every block deck with int1 cost 40 to 55 % more CPU than the schematic
+   did. Fix: ``make layout`` merges parallel fingers of Magic's extraction into instances with m
+   (``layout/merge_devices.py``), and ``signoff/tacit_mash.toml`` names that netlist as int1's extraction. The
+   same ss_hot deck took 139 s of CPU in place of 196 s, and params_settle_1a 57 s in place of 99 s, with the
+   same figures. ``signoff/int1.toml`` still simulates Magic's netlist as it is.
+
+Planted layout fault stopped in its own build
+   In the CI run of commit e950bf1 ``signoff/int1.toml`` ended ``SIGNOFF FAIL``: the fault
+   ``dac_top_plate_on_summing_node`` builds with ``make layout``, which now also makes the merged extraction,
+   and ``signoff extract`` refuses a layout that does not match its schematic. A build that fails is no catch.
+   Fix: the fault builds only ``build/gds/int1.gds`` and ``build/lvs/int1.spice``, and LVS refuses it again
+   (``signoff run signoff/int1.toml``, ``SIGNOFF PASS``).

@@ -38,61 +38,76 @@ Full scale is the bench reference, refp - refn = 0.6 V about vcm = 0.6 V, a 1.2 
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit e8a1d57 with an empty HOME ("CI e8a1d57"),
-which exited 0 in 5,033 s, read from `build/signoff/tacit_mash/spec/values.csv` and the runs' logs, unless a
-row names another run. int1 is simulated as drawn and extracted in every run that includes it; every other
-block is its schematic in transistors. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
-In that run `signoff/int1.toml` ended `SIGNOFF PASS` and `signoff/tacit_mash.toml` `SIGNOFF OPEN` (35 of 46
-spec items met, every failed item in `signoff/pending`), and all three planted faults were caught.
+Every figure below is from `.ci/run` on a clean clone of commit e950bf1 with an empty HOME ("CI e950bf1"),
+read from `build/signoff/tacit_mash/spec/values.csv` and the runs' logs, unless a row names another run. int1
+is simulated as drawn and extracted in every run that includes it; every other block is its schematic in
+transistors, and the model takes its parameters from block simulations at the same corner. Only a `signoff
+run` whose last line is `SIGNOFF PASS` is signed off. In that run `signoff/tacit_mash.toml` ended `SIGNOFF
+OPEN` (44 of 46 spec items met, the two others in `signoff/pending`), and all four planted faults were
+caught. `signoff/int1.toml` ended `SIGNOFF FAIL` there, because its planted layout fault's build also asked
+for the merged extraction, which refuses a layout that LVS refuses; with the build cut to the GDS and the LVS
+netlist, `signoff run signoff/int1.toml` then ended `SIGNOFF PASS` on its own (fault caught, DRC and LVS clean,
+`settle_int1_drawn` met at every corner). The whole `.ci/run` has not been repeated since that change.
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
+| SNDR, model, mode A, -6 dBFS, 1.25 MHz (`sndr_a`) | 48 dB | 57.1 dB | 58.2 dB | 57.1 dB | 56.5 dB |
+| SNDR, model, mode B, -6 dBFS, 312.5 kHz (`sndr_b`) | 60 dB | 66.2 dB | 67.1 dB | 66.3 dB | 65.2 dB |
+| SNDR loss, model, 2 % coefficient errors (`coef_loss_a`) | 3 dB | | 1.15 dB | 0.85 dB | |
+| model against transistors, DC averages (`model_agree`) | 0.5 % | 0.172 % | 0.037 % | 0.159 % | 0.220 % |
 | wrong comparator decisions (`decisions`, `decisions_corners`) | 0 | 0 | 0 | 0 | 0 |
-| DC error, sinc2 average (`dc_tt` 256 cycles, `dc_corners` 64) | 1 % | 0.1400 % | 0.0505 % | 0.0920 % | 0.1652 % |
+| DC error, sinc2 average (`dc_tt` 256 cycles, `dc_corners` 64) | 1 % | 0.1400 % | 0.0529 % | 0.0920 % | 0.1652 % |
 | power, mode A (`power_a`) | 2 mW | 1.86 mW | | | |
-| loop residual (`loop_residual_corners`) | 0.5 | 0.065 | 0.091 | 0.075 | 0.067 |
+| loop residual (`loop_residual_corners`) | 0.5 | 0.079 | 0.104 | 0.075 | 0.067 |
 | output common mode before the strobe (`common_mode_strobe`) | 20 mV | 12.4 mV | 10.1 mV | 5.2 mV | 12.8 mV |
-| output common mode at the end of p1 (`common_mode_p1`) | 20 mV | 5.3 mV | 1.0 mV | 5.9 mV | 13.7 mV |
-| largest output excursion from vcm (`output_swing`) | 250 mV | 201.9 mV | 176.8 mV | 198.1 mV | 193.2 mV |
-| output common mode 2 us after the supply ramp (`startup`) | 20 mV | 12.7 mV | 9.9 mV | 5.1 mV | 12.9 mV |
+| output common mode at the end of p1 (`common_mode_p1`) | 20 mV | 5.3 mV | 1.7 mV | 5.9 mV | 13.5 mV |
+| largest output excursion from vcm (`output_swing`) | 250 mV | 201.9 mV | 197.1 mV | 198.1 mV | 193.2 mV |
+| output common mode 2 us after the supply ramp (`startup`) | 20 mV | 12.7 mV | 9.9 mV | 5.2 mV | 13.1 mV |
 | stage-one trip points against nominal (`threshold_accuracy`) | 10 mV | 8.6 mV | 7.5 mV | 5.9 mV | 4.3 mV |
 | comparator offset sigma, 40 samples (`comp_offset`) | 10 mV | 6.18 mV (stretch 5 mV missed) | | | |
-| comparator delay (`comp_delay`) | 2 ns | 0.95 ns | 1.46 ns | 1.63 ns | 0.77 ns |
+| comparator delay (`comp_delay`) | 2 ns | 0.95 ns | 1.45 ns | 1.63 ns | 0.77 ns |
 | OTA gain over +-0.2 V, both amplifiers (`ota_gain_swing_corners`) | 50 dB | 54.4 dB | 56.6 dB | 51.2 dB | 51.5 dB |
 | OTA headroom, Vds - Vdsat (`ota_headroom`) | 50 mV | 30.3 mV | 1.1 mV | -24.5 mV | 15.0 mV |
 | OTA phase margin, differential / common mode (`ota_pm`, `ota_cm_pm`) | 60 / 45 deg | 63.2 / 81.7 | 62.1 / 79.8 | 63.1 / 84.9 | 64.5 / 84.0 |
-| int1 settling, extracted (`settle_int1`) | 0.5 % | 0.009 % | 0.299 % | 0.286 % | 0.006 % |
-| int1 settling, extracted, 20 mismatch samples (`settle_int1_mismatch`) | 0.5 % | 0.021 % | | | |
+| int1 settling, extracted (`settle_int1`) | 0.5 % | 0.009 % | 0.298 % | 0.286 % | 0.006 % |
+| int1 settling, extracted, 20 mismatch samples (`settle_int1_mismatch`) | 0.5 % | 0.031 % | | | |
 | gate oxide of the bootstrapped switches (`switch_oxide`) | 1.32 V | 1.308 V | 1.246 V | 1.203 V | 1.404 V |
 | non-overlap gaps (`clk_gap`, `clk_gap_b`) | 0.3 ns | 0.60 ns | 1.00 ns | 1.00 ns | 0.41 ns |
+| combiner testbench failures, 10,251 words (`combiner_bench`) | 0 | 0 | | | |
+| unknown outputs after reset (`combiner_reset`) | 0 | 0 | | | |
+| combiner flow: setup / hold slack, 5 % derate; route violations (`flow_*`) | 0 ns / 0 ns / 0 | 4.08 ns / 0.108 ns / 0 | | | |
 
-Rows with a cell left empty are held at tt alone by the specification. `ota_headroom` stays pending as out
+Rows with a cell left empty are held only at the corners that the specification names. `ota_headroom` stays pending as out
 of reach with three recorded attempts, and `switch_oxide` at ff_hot, where the supply is the limit itself,
 with three more (`signoff/pending`). The thinnest met margins are `threshold_accuracy` at tt and `startup`
-and `common_mode_strobe` at tt and ff_hot. With int1 extracted in place of its schematic (CI 21a85f2), the DC
+and `common_mode_strobe` at tt and ff_hot. With int1 extracted in place of its schematic (CI 21a85f2 against CI e8a1d57), the DC
 error at tt and -0.28 V went from 0.0180 % to 0.1400 %, `common_mode_strobe` at tt from 7.0 to 12.4 mV,
 `startup` at tt from 6.9 to 12.7 mV, and the CPU per cycle from 7.2 to 11.2 s.
 
 The conversion bench at every corner (16 settling cycles, then 256 measured at tt and 64 elsewhere):
 
-| corner | input | DC error | loop residual | CM before strobe | CM end of p1 | excursion | CPU per cycle |
-|---|---|---|---|---|---|---|---|
-| tt | -0.28 V | 0.1400 % | 0.065 | 11.7 mV | 5.3 mV | 197.6 mV | 11.18 s |
-| tt | 0.05 V | 0.0148 % | 0.047 | 12.2 mV | 4.3 mV | 165.6 mV | 11.25 s |
-| tt | 0.23 V | 0.0571 % | 0.059 | 12.4 mV | 4.8 mV | 201.9 mV | 11.13 s |
-| ss_cold | -0.28 V | 0.0179 % | 0.087 | 9.9 mV | 1.0 mV | 176.8 mV | 11.11 s |
-| ss_cold | 0.05 V | 0.0407 % | 0.069 | 10.1 mV | 0.9 mV | 133.5 mV | 11.09 s |
-| ss_cold | 0.23 V | 0.0505 % | 0.091 | 9.8 mV | 0.9 mV | 174.2 mV | 11.15 s |
-| ss_hot | -0.28 V | 0.0920 % | 0.075 | 4.7 mV | 5.9 mV | 198.1 mV | 10.46 s |
-| ss_hot | 0.05 V | 0.0285 % | 0.068 | 5.2 mV | 4.6 mV | 133.3 mV | 10.40 s |
-| ss_hot | 0.23 V | 0.0016 % | 0.059 | 4.7 mV | 5.0 mV | 172.3 mV | 10.58 s |
-| ff_hot | -0.28 V | 0.1652 % | 0.067 | 12.8 mV | 13.6 mV | 187.3 mV | 11.53 s |
-| ff_hot | 0.05 V | 0.0163 % | 0.043 | 12.5 mV | 13.4 mV | 140.9 mV | 11.41 s |
-| ff_hot | 0.23 V | 0.0838 % | 0.055 | 12.7 mV | 13.7 mV | 193.2 mV | 11.37 s |
+| corner | input | DC error | model gap | loop residual | CM before strobe | CM end of p1 | excursion | CPU per cycle |
+|---|---|---|---|---|---|---|---|---|
+| tt | -0.28 V | 0.1400 % | 0.172 % | 0.079 | 11.7 mV | 5.3 mV | 197.6 mV | 12.07 s |
+| tt | 0.05 V | 0.0148 % | 0.008 % | 0.047 | 12.2 mV | 4.2 mV | 165.6 mV | 12.16 s |
+| tt | 0.23 V | 0.0571 % | 0.084 % | 0.060 | 12.4 mV | 4.8 mV | 201.9 mV | 12.18 s |
+| ss_cold | -0.28 V | 0.0179 % | 0.012 % | 0.104 | 9.9 mV | 1.7 mV | 197.1 mV | 12.16 s |
+| ss_cold | 0.05 V | 0.0529 % | 0.037 % | 0.069 | 10.1 mV | 0.9 mV | 134.8 mV | 11.67 s |
+| ss_cold | 0.23 V | 0.0505 % | 0.012 % | 0.062 | 10.0 mV | 0.8 mV | 175.6 mV | 11.56 s |
+| ss_hot | -0.28 V | 0.0920 % | 0.159 % | 0.075 | 4.7 mV | 5.9 mV | 198.1 mV | 10.78 s |
+| ss_hot | 0.05 V | 0.0285 % | 0.012 % | 0.068 | 5.2 mV | 4.6 mV | 133.3 mV | 11.19 s |
+| ss_hot | 0.23 V | 0.0016 % | 0.037 % | 0.059 | 4.7 mV | 5.0 mV | 172.3 mV | 10.44 s |
+| ff_hot | -0.28 V | 0.1652 % | 0.220 % | 0.067 | 12.8 mV | 13.5 mV | 187.3 mV | 11.61 s |
+| ff_hot | 0.05 V | 0.0163 % | 0.000 % | 0.043 | 12.5 mV | 13.4 mV | 140.9 mV | 11.58 s |
+| ff_hot | 0.23 V | 0.0838 % | 0.122 % | 0.055 | 12.7 mV | 13.5 mV | 193.2 mV | 11.50 s |
 
-Every run made zero wrong decisions, selection errors and word mismatches. CPU per cycle is
-`cpu_s_per_cycle`, with up to twelve runs sharing the machine's cores and one ngspice thread per run.
-That CI run took 5,033 s of wall time, against an aim of 30 minutes and a cap of 90.
+Every run made zero wrong decisions, selection errors and word mismatches. The model gap is `model_gap_pct`:
+the real-number model at the same input with mode A's parameters from that corner's block decks, averaged
+over the same window (about 210 s of CPU a run). CPU per cycle is `cpu_s_per_cycle`, with eight runs sharing
+the machine's eight cores and one ngspice thread per run. That CI run took 6,458 s of wall time, against an
+aim of 30 minutes and a cap of 120; the spec check took 5,329 s and the four planted faults 742 s. Since then
+`make signoff` runs both configurations at once, which was not timed in a whole run.
 
 The comparators take their thresholds through a switched-capacitor front end: each side's capacitor
 holds its tap from p1 and the integrator output from the end of p1 until the strobe, with its top plate
@@ -127,24 +142,28 @@ LVS refuses it.
 
 Settling error of int1 at the end of integration, mode A (bench `int1_settle`, two steps, the larger shown):
 
-| corner | schematic (CI 21a85f2) | extracted (CI e8a1d57) | limit |
+| corner | schematic (CI 21a85f2) | extracted (CI e950bf1) | limit |
 |---|---|---|---|
 | tt | 0.005 % | 0.009 % | 0.5 % |
-| ss_cold | 0.039 % | 0.299 % | 0.5 % |
+| ss_cold | 0.039 % | 0.298 % | 0.5 % |
 | ss_hot | 0.156 % | 0.286 % | 0.5 % |
 | ff_hot | 0.009 % | 0.006 % | 0.5 % |
 
 The schematic column is row `settle_int1` of `signoff/tacit_mash.toml` in CI 21a85f2, before int1 had its
-layout key there. The extracted column is the same row in CI e8a1d57, and row `settle_int1_drawn` of
-`signoff/int1.toml` (`SIGNOFF PASS`) gave the same figures in both runs. With 20 current-source fingers in
+layout key there. The extracted column is the same row in CI e950bf1, on the merged extraction, and row
+`settle_int1_drawn` of `signoff/int1.toml`, on Magic's netlist as it is, gave the same figures to the
+third digit in CI e8a1d57. With 20 current-source fingers in
 int1's amplifier, as int2 still has, the drawn int1 settled to 0.90 % at ss_hot; the steps that led to 30
-are in `doc/failures.rst` ("Extracted settling of int1"). The extracted int1 has 644 MOS instances against
-about 90 in the schematic, and `cells/int1.spice` carries no wire-load estimates since the extraction holds
-the real ones.
+are in `doc/failures.rst` ("Extracted settling of int1"). Magic's extraction holds every finger as an instance of its own, 644 MOS
+instances against 47 lines of the schematic. `make layout` merges parallel fingers into instances with m
+(`layout/merge_devices.py`, 770 instances into 122), and every run of `signoff/tacit_mash.toml` simulates
+that netlist, which signoff matches against the schematic; `signoff/int1.toml` simulates Magic's netlist as
+it is. `cells/int1.spice` carries no wire-load estimates since the extraction holds the real ones.
 
 ## Running it
 
-The project needs ngspice 45 with OSDI and XSPICE, Verilator, KLayout 0.30 with the kit's PCells, Python 3 with NumPy and pytest,
+The project needs ngspice 45 with OSDI and XSPICE, Verilator, Icarus Verilog, Yosys, OpenROAD with the stock
+OpenROAD flow scripts under `FLOW_HOME`, Magic and netgen, KLayout 0.30 with the kit's PCells, Python 3 with NumPy and pytest,
 the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`, which judges every row of the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`.
@@ -159,7 +178,8 @@ configuration in `signoff/`, and prints the pending list):
 
     .ci/run
 
-Two more targets serve the design work. `make nodeset` makes `benches/conversion.nodeset`, the tt
+`make plots` draws the datasheet's curves from the folders of a whole `signoff run` (it installs
+matplotlib into the test venv). Two more targets serve the design work. `make nodeset` makes `benches/conversion.nodeset`, the tt
 operating point from which every conversion run finds its own, anew after a circuit change. `make
 crossed` runs each block's bench once at the crossed corners of `benches/crossed.toml`, outside CI;
 the results are kept in `doc/corners.rst`.
@@ -175,6 +195,6 @@ the results are kept in `doc/corners.rst`.
 | flow | the combiner's configuration and constraints for the stock OpenROAD flow |
 | tacit_mash | measurement code of the benches, the model's runner and the parameter benches' code |
 | tests | pytest tests of the measurement code, and planted faults in `tests/faults` |
-| layout | the klayout.db script that draws int1, the LVS netlist filter and the picture script |
+| layout | the klayout.db script that draws int1, the LVS netlist filter, the merge of the extraction's parallel fingers and the picture script |
 | signoff | the locked limits, the project's configuration and the pending list |
-| doc | design review, design failures, crossed corners |
+| doc | datasheet and its plot script, design review, design failures, crossed corners |
