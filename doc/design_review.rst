@@ -118,8 +118,8 @@ still open, the reason is given and the item stands in ``signoff/pending``.
 Findings of the first cut
 -------------------------
 
-Building the whole modulator in transistors showed six more faults of the plan (F1 to F6) and one of the
-project's own benches that the plan did not foresee (F7). Each is listed with the run that showed it.
+Building the whole modulator in transistors showed six more faults of the plan (F1 to F6), one of the
+project's own benches that the plan did not foresee (F7) and one of its LVS netlist (F8). Each is listed with the run that showed it.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +196,12 @@ project's own benches that the plan did not foresee (F7). Each is listed with th
      - ``convstep`` and ``convabsstep`` off the bridges (V1), and a maximum step of 0.1 ns in the
        conversion and start-up decks, which carried that run through at the same CPU per cycle as 0.2 ns.
      - Every conversion run at every corner and input.
+   * - F8
+     - ``build/lvs/int1.spice`` defined ota, cmfb, bootswitch and dac_unit again without their wire loads;
+       which copy a reader keeps depends on file order (read from the netlists, no figure moved).
+     - low
+     - The inlined copies take names of their own (``int1_ota`` and so on).
+     - ``tests/test_lvs_netlist.py``.
 
 Review of the first cut
 -----------------------

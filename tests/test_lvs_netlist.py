@@ -107,5 +107,20 @@ def test_int1_lvs_netlist_keeps_every_instance_name_and_drops_only_wire_loads(tm
     # every instance of a subcircuit names the copy defined here, never the library cell
     models = {[word for word in line.split() if "=" not in word][-1]
               for body in generated.values() for line in body[1:] if line.startswith("x")}
-    assert models == {"int1_bootswitch", "int1_cmfb", "int1_dac_unit", "int1_ota", "cap_cmim", "sg13_lv_nmos",
-                      "sg13_lv_pmos"}
+    assert models == {"int1_bootswitch", "int1_cmfb", "int1_dac_unit", "int1_ota", "cap_cmim", "rppd",
+                      "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos"}
+
+
+def test_inlined_subcircuits_and_their_instances_take_the_cells_name(tmp_path):
+    netlist = generate(CASES / "lvs_top.spice", tmp_path)
+    assert "cparasitic" not in netlist
+    assert subcircuits(netlist) == {
+        "lvs_top_amp": [".subckt lvs_top_amp in out vdd vss",
+                        "xn out in vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u"],
+        "lvs_top": [".subckt lvs_top in mid out vdd vss", "xa in mid vdd vss lvs_top_amp",
+                    "xb mid out vdd vss lvs_top_amp"]}
+
+
+def test_a_missing_source_is_refused(tmp_path):
+    with pytest.raises(subprocess.CalledProcessError):
+        generate(tmp_path / "nothing.spice", tmp_path)

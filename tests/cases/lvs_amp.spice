@@ -1,0 +1,8 @@
+* a library cell with a wire-load estimate, one of them on a continuation line
+.subckt amp in out vdd vss
+xn out in vss vss sg13_lv_nmos w=1u l=0.13u
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xw out vss cparasitic c=3f
+xwin in vss
++ cparasitic c=1f
+.ends

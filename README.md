@@ -195,6 +195,6 @@ the results are kept in `doc/corners.rst`.
 | flow | the combiner's configuration and constraints for the stock OpenROAD flow |
 | tacit_mash | measurement code of the benches, the model's runner and the parameter benches' code |
 | tests | pytest tests of the measurement code, and planted faults in `tests/faults` |
-| layout | the klayout.db script that draws int1, the LVS netlist filter, the merge of the extraction's parallel fingers and the picture script |
+| layout | the klayout.db script that draws int1, the LVS netlist generator, the merge of the extraction's parallel fingers and the picture script |
 | signoff | the locked limits, the project's configuration and the pending list |
 | doc | datasheet and its plot script, design review, design failures, crossed corners |
