@@ -449,6 +449,16 @@ CI past its time limit with the model bench
    same ss_hot deck took 139 s of CPU in place of 196 s, and params_settle_1a 57 s in place of 99 s, with the
    same figures. ``signoff/int1.toml`` still simulates Magic's netlist as it is.
 
+The typical corner's conversion runs past their time-out on a slower machine
+   A whole ``.ci/run`` on a clean clone of commit df69613, with an empty HOME, took 10,745 s and ended
+   ``SIGNOFF FAIL`` for ``signoff/tacit_mash.toml``: the three tt runs of bench ``conversion`` (272 cycles
+   each) had not finished after 90 minutes, so every row that reads them gave no value. The other nine
+   conversion runs printed ``cpu_s_per_cycle`` 20.4 to 23.5 s, against 10.4 to 12.2 s in the passing CI runs,
+   with int1's extraction byte for byte that of commit 807d748; 272 cycles at 22 s are about 6,000 s.
+   ``signoff/int1.toml`` ended ``SIGNOFF PASS`` in the same run. Fix: none yet. A shorter reference run in
+   ``int1_settle`` or mode A's parameters shared between runs would free cores, but leave a tt run's own
+   cycles as they are.
+
 Planted layout fault stopped in its own build
    In the CI run of commit e950bf1 ``signoff/int1.toml`` ended ``SIGNOFF FAIL``: the fault
    ``dac_top_plate_on_summing_node`` builds with ``make layout``, which now also makes the merged extraction,
