@@ -11,7 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-SUBCKT = re.compile(r"(\s*\.subckt\s+)(\S+)(.*)", re.I)
+SUBCKT = re.compile(r"(\s*\.subckt\s+)(\S+)(.*)", re.I | re.S)
 
 
 def logical(text):
@@ -51,12 +51,10 @@ def rename(lines, prefix):
         if header and header[2].lower() in inlined:
             line = header[1] + prefix + header[2] + header[3]
         elif re.match(r"\s*x", line, re.I):
-            words = re.split(r"(\s+)", line)
-            model = max(i for i, word in enumerate(words) if word.strip("+").strip() and "=" not in word)
-            name = words[model].lstrip("+")
-            if name.lower() in inlined:
-                words[model] = words[model][:len(words[model]) - len(name)] + prefix + name
-            line = "".join(words)
+            # the subcircuit's name is the last word that is no parameter, + of a continuation line aside
+            model = [word for word in re.finditer(r"[^\s+]\S*", line) if "=" not in word[0]][-1]
+            if model[0].lower() in inlined:
+                line = line[:model.start()] + prefix + line[model.start():]
         out.append(line)
     return out
 
