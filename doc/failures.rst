@@ -455,7 +455,9 @@ The typical corner's conversion runs past their time-out on a slower machine
    each) had not finished after 90 minutes, so every row that reads them gave no value. The other nine
    conversion runs printed ``cpu_s_per_cycle`` 20.4 to 23.5 s, against 10.4 to 12.2 s in the passing CI runs,
    with int1's extraction byte for byte that of commit 807d748; 272 cycles at 22 s are about 6,000 s.
-   ``signoff/int1.toml`` ended ``SIGNOFF PASS`` in the same run. Fix: none yet. A shorter reference run in
+   ``signoff/int1.toml`` ended ``SIGNOFF PASS`` in the same run. A second run, on a clone of commit 4c9af3c
+   beside ``../shared``, printed 19.4 to 23.3 s per cycle, and its tt runs were stopped at 90 minutes in the
+   same way; that run was then ended by hand. Fix: none yet. A shorter reference run in
    ``int1_settle`` or mode A's parameters shared between runs would free cores, but leave a tt run's own
    cycles as they are.
 
