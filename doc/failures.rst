@@ -457,9 +457,13 @@ The typical corner's conversion runs past their time-out on a slower machine
    with int1's extraction byte for byte that of commit 807d748; 272 cycles at 22 s are about 6,000 s.
    ``signoff/int1.toml`` ended ``SIGNOFF PASS`` in the same run. A second run, on a clone of commit 4c9af3c
    beside ``../shared``, printed 19.4 to 23.3 s per cycle, and its tt runs were stopped at 90 minutes in the
-   same way; that run was then ended by hand. Fix: none yet. A shorter reference run in
-   ``int1_settle`` or mode A's parameters shared between runs would free cores, but leave a tt run's own
-   cycles as they are.
+   same way; that run was then ended by hand. Later, alone on the same machine, ``signoff sim
+   signoff/tacit_mash.toml loop_check --corner tt`` (48 cycles) took 1,307 s and printed 26.7 s per cycle,
+   so a tt run needs up to 7,300 s there whatever else runs beside it. Fix, in part: the conversion bench's
+   time-out is 150 minutes, so that a machine this slow still finishes the runs and judges their rows, and
+   ``.ci/run`` prints the machine, and every 15 minutes the run folders made and the CPU per cycle of the
+   conversion runs that have ended, so that a run stopped from outside shows how far it got. A whole
+   ``.ci/run`` on such a machine still takes about three hours (design review, R8).
 
 Planted layout fault stopped in its own build
    In the CI run of commit e950bf1 ``signoff/int1.toml`` ended ``SIGNOFF FAIL``: the fault
