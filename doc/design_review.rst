@@ -119,7 +119,8 @@ Findings of the first cut
 -------------------------
 
 Building the whole modulator in transistors showed six more faults of the plan (F1 to F6), one of the
-project's own benches that the plan did not foresee (F7) and one of its LVS netlist (F8). Each is listed with the run that showed it.
+project's own benches that the plan did not foresee (F7), one of its LVS netlist (F8) and one of CI's time on a
+slower machine (F9). Each is listed with the run that showed it.
 
 .. list-table::
    :header-rows: 1
@@ -202,6 +203,19 @@ project's own benches that the plan did not foresee (F7) and one of its LVS netl
      - low
      - The inlined copies take names of their own (``int1_ota`` and so on).
      - ``tests/test_lvs_netlist.py``.
+   * - F9
+     - R8's cap does not hold on a slower machine. There a cycle took 19.4 to 23.5 s of CPU under CI's load
+       and 26.7 s alone (``loop_check`` at tt, 48 cycles), so each tt run needs 5,300 to 7,300 s. In the
+       ``.ci/run`` of commit df69613 the spec check's runs added up to about 76,000 s of one core
+       (conversion about 40,000, its cut tt runs taken at 272 cycles of 22 s, ``int1_settle`` 9,400, ``startup`` 7,000,
+       ``model`` 6,800, ``comp_threshold`` 5,600, ``comp_offset`` 3,600, the rest 4,100), over 9,500 s on
+       eight cores before the planted faults: 10,745 s in all, against CI's cap of 7,200 s.
+     - high
+     - None in the circuit yet. The cost of a cycle follows the instance count: of the 1,487 MOS of the
+       whole circuit, 650 are in the ten comparators (each with its own bootstrapped input switches and
+       clock buffers), 364 in the DWA and 158 in the DAC drivers. The conversion bench's time-out is 150
+       minutes, so that such a machine finishes the runs.
+     - ``.ci/run`` prints the machine, and every 15 minutes the run folders made and the CPU per cycle.
 
 Review of the first cut
 -----------------------
