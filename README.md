@@ -107,7 +107,10 @@ the real-number model at the same input with mode A's parameters from that corne
 over the same window (about 210 s of CPU a run). CPU per cycle is `cpu_s_per_cycle`, with eight runs sharing
 the machine's eight cores and one ngspice thread per run. That CI run took 6,458 s of wall time, against an
 aim of 30 minutes and a cap of 120; the spec check took 5,329 s and the four planted faults 742 s. Since then
-`make signoff` runs both configurations at once, which was not timed in a whole run.
+`make signoff` runs both configurations at once. A whole `.ci/run` of commit c465fb3, on a slower machine with
+eight cores of a 2.0 GHz Xeon, printed 23.1 to 26.0 s of CPU per cycle; its three tt runs (24.9 to 25.5 s)
+gave the DC errors and model gaps of the table above to every printed digit, and took about 7,000 s each,
+so that run needed far more than CI's cap of 7,200 s (design review F9).
 
 The comparators take their thresholds through a switched-capacitor front end: each side's capacitor
 holds its tap from p1 and the integrator output from the end of p1 until the strobe, with its top plate
