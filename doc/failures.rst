@@ -465,6 +465,12 @@ The typical corner's conversion runs past their time-out on a slower machine
    conversion runs that have ended, so that a run stopped from outside shows how far it got. A whole
    ``.ci/run`` on such a machine still takes about three hours (design review, R8).
 
+CI's progress loop ended at its first empty search
+   The first ``.ci/run`` of commit 6d91cb2 printed no progress line after 15 minutes: the loop ran in a
+   subshell that inherited ``set -euo pipefail``, and ``grep`` found no ended conversion run yet, so the
+   failed pipeline ended the subshell. That run was stopped after 18 minutes. Fix: the loop turns errexit
+   and pipefail off (commit c465fb3); the next whole ``.ci/run`` printed a line every 15 minutes to its end.
+
 Planted layout fault stopped in its own build
    In the CI run of commit e950bf1 ``signoff/int1.toml`` ended ``SIGNOFF FAIL``: the fault
    ``dac_top_plate_on_summing_node`` builds with ``make layout``, which now also makes the merged extraction,

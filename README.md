@@ -108,9 +108,10 @@ over the same window (about 210 s of CPU a run). CPU per cycle is `cpu_s_per_cyc
 the machine's eight cores and one ngspice thread per run. That CI run took 6,458 s of wall time, against an
 aim of 30 minutes and a cap of 120; the spec check took 5,329 s and the four planted faults 742 s. Since then
 `make signoff` runs both configurations at once. A whole `.ci/run` of commit c465fb3, on a slower machine with
-eight cores of a 2.0 GHz Xeon, printed 23.1 to 26.0 s of CPU per cycle; its three tt runs (24.9 to 25.5 s)
-gave the DC errors and model gaps of the table above to every printed digit, and took about 7,000 s each,
-so that run needed far more than CI's cap of 7,200 s (design review F9).
+eight cores of a 2.0 GHz Xeon, gave every DC error and model gap of the table above to its printed digits, at
+a CPU per cycle (inputs -0.28 / 0.05 / 0.23 V) of 25.47 / 25.34 / 24.92 s at tt, 24.02 / 24.15 / 23.88 s at ss_cold, 23.10 / 23.45 / 23.48 s at ss_hot and 25.76 / 25.80 /
+25.98 s at ff_hot. It took 13,469 s of wall time (spec check 12,048 s, planted faults 1,384 s), over CI's cap of
+7,200 s (design review F9).
 
 The comparators take their thresholds through a switched-capacitor front end: each side's capacitor
 holds its tap from p1 and the integrator output from the end of p1 until the strobe, with its top plate
