@@ -76,8 +76,8 @@ pytest: setup
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
 # every configuration runs at once, each into its own log, printed whole once all have ended; the target fails
-# if any failed. int1's configuration needs only four cores for its first minutes, which the whole modulator's
-# long runs then share.
+# if any failed. int1's configuration needs four cores for its first minutes and loop's one core and then three
+# for about two 48-cycle runs, so the whole modulator's long runs share the machine with them instead of waiting.
 signoff: layout
 	@mkdir -p build/logs; status=0; pids=; \
 	for config in signoff/*.toml; do \

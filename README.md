@@ -200,5 +200,5 @@ the results are kept in `doc/corners.rst`.
 | tacit_mash | measurement code of the benches, the model's runner and the parameter benches' code |
 | tests | pytest tests of the measurement code, and planted faults in `tests/faults` |
 | layout | the klayout.db script that draws int1, the LVS netlist generator, the merge of the extraction's parallel fingers and the picture script |
-| signoff | the locked limits, the project's configuration and the pending list |
+| signoff | the locked limits, the project's three configurations (`tacit_mash.toml`, the whole modulator; `loop.toml`, its short run at tt and the planted circuit faults that rerun it; `int1.toml`, the drawn int1) and the pending list |
 | doc | datasheet and its plot script, design review, design failures, crossed corners |
