@@ -3,8 +3,8 @@
 --window N measures N cycles after the 16 settling cycles instead of 256, and --corner-window N does so at every
 corner but tt. A DC error is printed for windows of 64 cycles or more; the loop_check bench uses 32, enough to judge
 the loop residual, the decisions and the unit selections. Where a DC error is printed, the real-number model runs at
-the same input with mode A's parameters from this corner's block decks, and model_gap_pct is the distance between
-the two averages of the same window.
+the same input with mode A's parameters from this corner's block decks, beside the transient, and model_gap_pct is
+the distance between the two averages of the same window.
 Each run first finds its operating point from the committed tt point in benches/conversion.nodeset and writes it to
 nodeset.inc in its folder, and the transient starts from there. `make nodeset` makes the committed point anew from a
 tt run.
@@ -17,6 +17,7 @@ import resource
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -208,17 +209,19 @@ class SimulationError(Exception):
 
 
 def simulate(folder, deck):
-    """CPU seconds of one ngspice run; SimulationError if it exits badly or its log reports trouble."""
+    """CPU seconds of one ngspice run, its own alone while the model runs beside it; SimulationError if it exits
+    badly or its log reports trouble."""
     log_name = deck.replace(".sp", ".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(folder / log_name, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime
     text = (folder / log_name).read_text(errors="replace")
     trouble = [line for line in text.split("\n")
                if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower() or "aborted" in line]
-    if done.returncode or trouble:
-        raise SimulationError(f"ngspice exit {done.returncode}: {trouble[:2]}; see {log_name}")
+    if process.returncode or trouble:
+        raise SimulationError(f"ngspice exit {process.returncode}: {trouble[:2]}; see {log_name}")
     if "Transient op finished" in text:
         print(f"note: {deck}: the operating point converged only by ngspice's transient fallback")
     return seconds
@@ -330,20 +333,22 @@ def figures(waves, events, vin, vdd, count):
     } | {f"{name}_{end}_v": float(pick(level)) for name, level in modes.items() for end, pick in (("min", np.min), ("max", np.max))}
 
 
-def model_figures(folder, vin, count, average):
-    """The model at the same DC input, with mode A's parameters from this corner's block decks, averaged over the
-    same window as the transistors."""
+def model_average(folder, vin, count):
+    """The model's sinc2 average at the same DC input, with mode A's parameters from this corner's block decks, over
+    a window as long as the transistors'. It needs nothing from the transient, so it runs beside it."""
     folder.mkdir(exist_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    parameters = block_parameters(folder, modes=("a",))
+    return measure.sinc2_average(dc_words(parameters, vin, SETTLING + count, folder), count)
+
+
+def model_figures(pending, vin, average):
+    """The model's figures against the transistors' average, once its run beside the transient has ended."""
     try:
-        parameters = block_parameters(folder, modes=("a",))
-        words = dc_words(parameters, vin, SETTLING + count, folder)
-        model_average = measure.sinc2_average(words, count)
+        model = pending.result()
     except (ParameterError, ModelError, measure.MeasureError, KeyError, OSError) as error:
         fail(f"model: {type(error).__name__}: {error}")
-    return {"model_gap_pct": measure.gap_pct(average, model_average), "model_average_word": model_average,
-            "model_error_pct": measure.error_pct(model_average, vin),
-            "model_cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before}
+    return {"model_gap_pct": measure.gap_pct(average, model), "model_average_word": model,
+            "model_error_pct": measure.error_pct(model, vin)}
 
 
 def main():
@@ -362,18 +367,29 @@ def main():
     bias = bias_lines(folder, vdd)
     operating_point(folder, vin, vdd, bias)
     write_deck(folder, "conversion.sp", vin, vdd, bias, SETTLING + window, '.include "nodeset.inc"', RUN)
+    # the model's block decks and its run go beside the transient, on one more thread, so that a long run ends
+    # no later for them; each ngspice run keeps one thread
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    beside = ThreadPoolExecutor(max_workers=1)
+    pending = beside.submit(model_average, folder / "model", vin, window) if window >= SHORTEST_AVERAGE else None
     try:
         seconds = simulate(folder, "conversion.sp")
     except SimulationError as error:
+        beside.shutdown(cancel_futures=True)
         fail(str(error))
     try:
         waves = {re.sub(r"^v\((.*)\)$", r"\1", name): wave for name, wave in measure.read_raw(folder / "conversion.raw").items()}
         values = figures(waves, measure.read_vcd(folder / "combiner.vcd"), vin, vdd, window)
     except (measure.MeasureError, KeyError, OSError) as error:
+        beside.shutdown(cancel_futures=True)
         fail(f"{type(error).__name__}: {error}")
     values["cpu_s_per_cycle"] = seconds / (SETTLING + window)
-    if "average_word" in values:
-        values |= model_figures(folder / "model", vin, window, values["average_word"])
+    if pending is not None:
+        if "average_word" not in values:
+            fail("a window long enough for the model printed no average")
+        values |= model_figures(pending, vin, values["average_word"])
+        values["model_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before - seconds
+    beside.shutdown()
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

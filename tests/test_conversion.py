@@ -1,4 +1,6 @@
+import subprocess
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -197,3 +199,30 @@ def test_nodeset_lines_carry_every_node():
     lines = conversion.nodeset_lines({"a": 0.5, "xdut.b": 1.2, "c": 3e-9})
     assert lines.count(".nodeset") == 1
     assert "v(xdut.b)=1.2" in lines and "v(c)=3e-09" in lines
+
+
+# user CPU seconds of busy work, the clock read only once in 100,000 steps, so that the system time stays small
+BUSY = ("import sys, time\nstart = time.process_time()\nwhile time.process_time() - start < float(sys.argv[1]):\n"
+        "    for step in range(100000): pass\nsys.exit(int(sys.argv[2]))")
+
+
+def stand_in(seconds, code=0):
+    """The conversion bench's subprocess module with a Popen that runs a busy loop of so many CPU seconds in place of
+    ngspice; the rest of the test keeps the real one."""
+    popen = lambda arguments, **options: subprocess.Popen([sys.executable, "-c", BUSY, str(seconds), str(code)], **options)
+    return types.SimpleNamespace(Popen=popen, STDOUT=subprocess.STDOUT)
+
+
+def test_simulate_counts_its_own_cpu_while_another_child_ends_beside_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(conversion, "subprocess", stand_in(1.0))
+    beside = conversion.ThreadPoolExecutor(max_workers=1)
+    other = beside.submit(subprocess.run, [sys.executable, "-c", BUSY, "0.5", "0"])
+    seconds = conversion.simulate(tmp_path, "deck.sp")
+    assert other.result().returncode == 0
+    assert 0.8 < seconds < 1.3
+
+
+def test_simulate_fails_on_a_bad_exit(tmp_path, monkeypatch):
+    monkeypatch.setattr(conversion, "subprocess", stand_in(0.0, code=1))
+    with pytest.raises(conversion.SimulationError, match="exit 1"):
+        conversion.simulate(tmp_path, "deck.sp")
