@@ -107,7 +107,7 @@ rsa8 sa8_s sa8 50
 .save v(u1p) v(u1n) v(p2e) v(vdd) v(vbp) v(vbpc) v(vbnc) v(vbn) v(xint1.cmc)
 
 * u1 held at the end of each integration (the fall of p2e), before the strobe, whose comparators draw
-* charge from it; at the bench period and at eight times it
+* charge from it; at the bench period and at four times it
 .control
 * one thread a run, as in the conversion deck
 set num_threads=1
@@ -139,7 +139,7 @@ alterparam preset_vbn = $level
 reset
 
 * bench period
-* steps of at most 0.1 ns here and 0.2 ns at eight times the period: with 0.5 ns and 2 ns, and with trap at
+* steps of at most 0.1 ns here and 0.2 ns at four times the period: with 0.5 ns and 2 ns, and with trap at
 * 0.1 ns and 0.5 ns, tt mismatch sample 11 stopped with a step too small while the comparators resolved
 tran 20p 237.5n 0 0.1n
 let preset_error_mv = 1000*(abs(v(xint1.cmc)[0] - vbn_level) + abs(v(u1p)[0] - 0.6))
@@ -152,17 +152,21 @@ meas tran sample_fast_s when v(p2e)=$&half fall=1 from=147n
 let step_a = u_b - u_a
 let step_b = u_c - u_b
 
-* eight times the period, the settled reference
-alterparam period=200n
+* four times the period, the settled reference, as in the model's settling decks. A copy of this deck that ran
+* both references (signoff sim at the four corners, merged extraction) gave 0.0081 against 0.0089 % at tt, 0.2971
+* against 0.2982 % at ss_cold, 0.2848 against 0.2860 % at ss_hot and 0.0034 against 0.0056 % at ff_hot, the
+* larger step, with four times against eight: the two references differ by 9 uV or less, within the run's own
+* tolerance, and eight times costs twice the time points
+alterparam period=100n
 reset
-tran 100p 1.9u 0 0.2n
+tran 100p 0.95u 0 0.2n
 let preset_error_mv = preset_error_mv + 1000*(abs(v(xint1.cmc)[0] - vbn_level) + abs(v(u1p)[0] - 0.6))
 let u1d = v(u1p) - v(u1n)
 let half = v(vdd)[0] / 2
-meas tran u_a find u1d when v(p2e)=$&half fall=1 from=1197n
-meas tran u_b find u1d when v(p2e)=$&half fall=1 from=1397n
-meas tran u_c find u1d when v(p2e)=$&half fall=1 from=1597n
-meas tran sample_slow_s when v(p2e)=$&half fall=1 from=1197n
+meas tran u_a find u1d when v(p2e)=$&half fall=1 from=597n
+meas tran u_b find u1d when v(p2e)=$&half fall=1 from=697n
+meas tran u_c find u1d when v(p2e)=$&half fall=1 from=797n
+meas tran sample_slow_s when v(p2e)=$&half fall=1 from=597n
 let settled_a = u_b - u_a
 let settled_b = u_c - u_b
 

@@ -154,7 +154,7 @@ circuit and are taken with the locked corners' misses. The start-up common mode 
 as at the locked corners, set at the end of p1 in each case (U2 at 0.684 V at ff_cold), for the same
 reason (design review V5).
 
-int1_settle has no figure at ff_hot_wcs. Its settled reference, the run at eight times the period,
+int1_settle has no figure at ff_hot_wcs. Its settled reference, then the run at eight times the period,
 stopped with "timestep too small" at 1.00 us while the seven comparators resolved after a strobe, with
 maximum steps of 2, 1 and 0.5 ns alike (the last with the deck of commit 0988288), the same signature as
 the whole-circuit stops (design failures, "Step too small at the strobe"); the 25 ns run went through. With reltol 1e-4 the reference went through (0.0096 and 0.0139 %),

@@ -225,8 +225,8 @@ Mismatch runs that stopped with a step too small
    change it. The decks of signoff's own run folder stop the same way when run by hand. Sample 3 runs
    through with the bench's stage-two reset switches at 4u instead of int2's 12u and with the comparator of
    commit 1e0e35e, but not with a 0.05 ns step, and reltol 1e-4 lost the presets of both samples. Fix: the
-   deck integrates with the trapezoidal rule, as the conversion deck does, and its run at eight times the
-   period takes steps of at most 0.2 ns (with 0.5 ns under trap, sample 11 stopped at 803 ns at mode_a).
+   deck integrates with the trapezoidal rule, as the conversion deck does, and its settled reference run
+   takes steps of at most 0.2 ns (with 0.5 ns under trap, sample 11 stopped at 803 ns at mode_a).
    All 20 samples then run (0.125 % worst), within 0.008 % of the step of gear's figures where gear ran.
    Gear with ``chgtol=1e-16`` also ran samples 3 and 20, at twice the CPU time.
 
