@@ -211,10 +211,13 @@ slower machine (F9). Each is listed with the run that showed it.
        ``model`` 6,800, ``comp_threshold`` 5,600, ``comp_offset`` 3,600, the rest 4,100), over 9,500 s on
        eight cores before the planted faults: 10,745 s in all, against CI's cap of 7,200 s.
      - high
-     - None in the circuit yet. The cost of a cycle follows the instance count: of the 1,487 MOS of the
-       whole circuit, 650 are in the ten comparators (each with its own bootstrapped input switches and
-       clock buffers), 364 in the DWA and 158 in the DAC drivers. The conversion bench's time-out is 150
-       minutes, so that such a machine finishes the runs.
+     - In part, with no circuit change: the planted circuit faults run from ``signoff/loop.toml`` beside the
+       long runs, each conversion run's model beside its transient, and ``int1_settle``'s reference at four
+       times the period. The ``.ci/run`` of commit 4e37580 took 5,620 s at 11.3 to 13.8 s per cycle; at
+       20 s it would still need about 1.6 times that. Left: the cost of a cycle follows the instance count,
+       and of the 1,487 MOS, 650 are in the ten comparators (each with its own bootstrapped gate generators,
+       16 MOS, and clock buffers, 10), 364 in the DWA and 158 in the DAC drivers. The conversion bench's
+       time-out is 150 minutes.
      - ``.ci/run`` prints the machine, and every 15 minutes the run folders made and the CPU per cycle.
 
 Review of the first cut

@@ -465,6 +465,17 @@ The typical corner's conversion runs past their time-out on a slower machine
    conversion runs that have ended, so that a run stopped from outside shows how far it got. A whole
    ``.ci/run`` on such a machine still takes about three hours (design review, R8).
 
+CI past its cap at 19.5 to 22 s per cycle
+   The official CI run of commit 2135f0c was stopped at its cap of 7,200 s. Its progress lines showed the
+   nine corner conversion runs ended by 6,308 s, at 19.1 to 20.3 s of CPU per cycle at ss_cold and ss_hot and
+   21.9 to 22.1 s at ff_hot; the three tt runs (272 cycles) had not ended, and the planted faults and their
+   reruns of ``loop_check`` waited for them. The spec check's runs come to more CPU than eight cores give in
+   7,200 s at that speed. Fix, in part: the planted circuit
+   faults and their rows moved to ``signoff/loop.toml``, which runs beside the whole modulator's
+   configuration; each conversion run's model goes beside its transient; and ``int1_settle``'s settled
+   reference runs at four times the period instead of eight. None of these changes the circuit, and none
+   brings the CPU of the runs within eight cores' 7,200 s on a machine at 20 s per cycle (design review F9).
+
 CI's progress loop ended at its first empty search
    The first ``.ci/run`` of commit 6d91cb2 printed no progress line after 15 minutes: the loop ran in a
    subshell that inherited ``set -euo pipefail``, and ``grep`` found no ended conversion run yet, so the

@@ -47,7 +47,9 @@ OPEN` (44 of 46 spec items met, the two others in `signoff/pending`), and all fo
 caught. `signoff/int1.toml` ended `SIGNOFF FAIL` there, because its planted layout fault's build also asked
 for the merged extraction, which refuses a layout that LVS refuses; with the build cut to the GDS and the LVS
 netlist, `signoff run signoff/int1.toml` then ended `SIGNOFF PASS` on its own (fault caught, DRC and LVS clean,
-`settle_int1_drawn` met at every corner). The whole `.ci/run` has not been repeated since that change.
+`settle_int1_drawn` met at every corner). The whole `.ci/run` of commit 4e37580 ("CI 4e37580", below) ended
+`SIGNOFF PASS` for `signoff/int1.toml` and `signoff/loop.toml` and `SIGNOFF OPEN` for `signoff/tacit_mash.toml`
+(41 of 43 spec items met, the two others in `signoff/pending`), with every planted fault caught.
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
@@ -70,8 +72,8 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 | OTA gain over +-0.2 V, both amplifiers (`ota_gain_swing_corners`) | 50 dB | 54.4 dB | 56.6 dB | 51.2 dB | 51.5 dB |
 | OTA headroom, Vds - Vdsat (`ota_headroom`) | 50 mV | 30.3 mV | 1.1 mV | -24.5 mV | 15.0 mV |
 | OTA phase margin, differential / common mode (`ota_pm`, `ota_cm_pm`) | 60 / 45 deg | 63.2 / 81.7 | 62.1 / 79.8 | 63.1 / 84.9 | 64.5 / 84.0 |
-| int1 settling, extracted (`settle_int1`) | 0.5 % | 0.009 % | 0.298 % | 0.286 % | 0.006 % |
-| int1 settling, extracted, 20 mismatch samples (`settle_int1_mismatch`) | 0.5 % | 0.031 % | | | |
+| int1 settling, extracted (`settle_int1`, CI 4e37580) | 0.5 % | 0.008 % | 0.297 % | 0.285 % | 0.003 % |
+| int1 settling, extracted, 20 mismatch samples (`settle_int1_mismatch`, CI 4e37580) | 0.5 % | 0.026 % | | | |
 | gate oxide of the bootstrapped switches (`switch_oxide`) | 1.32 V | 1.308 V | 1.246 V | 1.203 V | 1.404 V |
 | non-overlap gaps (`clk_gap`, `clk_gap_b`) | 0.3 ns | 0.60 ns | 1.00 ns | 1.00 ns | 0.41 ns |
 | combiner testbench failures, 10,251 words (`combiner_bench`) | 0 | 0 | | | |
@@ -107,11 +109,17 @@ the real-number model at the same input with mode A's parameters from that corne
 over the same window (about 210 s of CPU a run). CPU per cycle is `cpu_s_per_cycle`, with eight runs sharing
 the machine's eight cores and one ngspice thread per run. That CI run took 6,458 s of wall time, against an
 aim of 30 minutes and a cap of 120; the spec check took 5,329 s and the four planted faults 742 s. Since then
-`make signoff` runs both configurations at once. A whole `.ci/run` of commit c465fb3, on a slower machine with
-eight cores of a 2.0 GHz Xeon, gave every DC error and model gap of the table above to its printed digits, at
-a CPU per cycle (inputs -0.28 / 0.05 / 0.23 V) of 25.47 / 25.34 / 24.92 s at tt, 24.02 / 24.15 / 23.88 s at ss_cold, 23.10 / 23.45 / 23.48 s at ss_hot and 25.76 / 25.80 /
-25.98 s at ff_hot. It took 13,469 s of wall time (spec check 12,048 s, planted faults 1,384 s), over CI's cap of
-7,200 s (design review F9).
+`make signoff` runs every configuration at once. A whole `.ci/run` of commit c465fb3, on a slower machine with
+eight cores of a 2.0 GHz Xeon (23.1 to 26.0 s of CPU per cycle), took 13,469 s of wall time, over CI's cap of
+7,200 s (design review F9). Since then the planted circuit faults run from `signoff/loop.toml` beside the long
+runs, each conversion run's model runs beside its transient, and `int1_settle`'s settled reference runs at four
+times the period instead of eight. CI 4e37580, on eight cores of an AMD EPYC, took 5,620 s of wall time
+(`tacit_mash.toml`'s spec check 5,597 s and its planted combiner fault 3 s; `loop.toml`'s spec 1,142 s and
+faults 1,161 s; `int1.toml`'s spec 709 s). It gave every DC error and model gap of the table above to its
+printed digits, at a CPU per cycle (inputs -0.28 / 0.05 / 0.23 V) of 12.64 / 12.57 / 12.50 s at tt, 13.79 /
+12.91 / 12.50 s at ss_cold, 11.88 / 11.88 / 11.34 s at ss_hot and 12.95 / 12.97 / 12.73 s at ff_hot, with 196
+to 295 s of CPU for the model beside each run. On a machine at 20 s per cycle the runs still need more CPU
+than eight cores give in 7,200 s.
 
 The comparators take their thresholds through a switched-capacitor front end: each side's capacitor
 holds its tap from p1 and the integrator output from the end of p1 until the strobe, with its top plate
@@ -146,17 +154,18 @@ LVS refuses it.
 
 Settling error of int1 at the end of integration, mode A (bench `int1_settle`, two steps, the larger shown):
 
-| corner | schematic (CI 21a85f2) | extracted (CI e950bf1) | limit |
+| corner | schematic (CI 21a85f2) | extracted (CI 4e37580) | limit |
 |---|---|---|---|
-| tt | 0.005 % | 0.009 % | 0.5 % |
-| ss_cold | 0.039 % | 0.298 % | 0.5 % |
-| ss_hot | 0.156 % | 0.286 % | 0.5 % |
-| ff_hot | 0.009 % | 0.006 % | 0.5 % |
+| tt | 0.005 % | 0.008 % | 0.5 % |
+| ss_cold | 0.039 % | 0.297 % | 0.5 % |
+| ss_hot | 0.156 % | 0.285 % | 0.5 % |
+| ff_hot | 0.009 % | 0.003 % | 0.5 % |
 
 The schematic column is row `settle_int1` of `signoff/tacit_mash.toml` in CI 21a85f2, before int1 had its
-layout key there. The extracted column is the same row in CI e950bf1, on the merged extraction, and row
-`settle_int1_drawn` of `signoff/int1.toml`, on Magic's netlist as it is, gave the same figures to the
-third digit in CI e8a1d57. With 20 current-source fingers in
+layout key there, with the settled reference then at eight times the period. The extracted column is the same
+row in CI 4e37580, on the merged extraction, with the reference at four times the period (at eight times, in
+CI e950bf1: 0.009 / 0.298 / 0.286 / 0.006 %); row `settle_int1_drawn` of `signoff/int1.toml`, on Magic's
+netlist as it is, gave 0.008 / 0.298 / 0.285 / 0.004 % in the same run. With 20 current-source fingers in
 int1's amplifier, as int2 still has, the drawn int1 settled to 0.90 % at ss_hot; the steps that led to 30
 are in `doc/failures.rst` ("Extracted settling of int1"). Magic's extraction holds every finger as an instance of its own, 644 MOS
 instances against 47 lines of the schematic. `make layout` merges parallel fingers into instances with m
