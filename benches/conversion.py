@@ -375,18 +375,14 @@ def main():
     try:
         seconds = simulate(folder, "conversion.sp")
     except SimulationError as error:
-        beside.shutdown(cancel_futures=True)
         fail(str(error))
     try:
         waves = {re.sub(r"^v\((.*)\)$", r"\1", name): wave for name, wave in measure.read_raw(folder / "conversion.raw").items()}
         values = figures(waves, measure.read_vcd(folder / "combiner.vcd"), vin, vdd, window)
     except (measure.MeasureError, KeyError, OSError) as error:
-        beside.shutdown(cancel_futures=True)
         fail(f"{type(error).__name__}: {error}")
     values["cpu_s_per_cycle"] = seconds / (SETTLING + window)
     if pending is not None:
-        if "average_word" not in values:
-            fail("a window long enough for the model printed no average")
         values |= model_figures(pending, vin, values["average_word"])
         values["model_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before - seconds
     beside.shutdown()
