@@ -98,11 +98,14 @@ TRANSMISSION_GATES = {
 }
 
 # origin x, origin y, size, (top plate net, riser x), (bottom plate net, riser x)
+# The kit's MIM draws its Metal5 plate 0.6 um past the MIM, so the plates are wide lines that keep at least
+# 0.24 um between them (M5.e): xccp0 sits 7.24 um from xccp1, and its plate stops 0.12 um short of the mirror
+# line, where the n half's xccp0 plate faces it.
 CAPACITORS = {
     "xboot": (-34.06, 0.6, 11.6, ("top", -25.0), ("bottom", -29.8)),
     "xcrp": (-21.01, 6.4, 5.8, ("rtp", -18.6), ("rbp", -17.0)),
     "xccp1": (-13.76, 6.4, 5.8, ("outp", -12.2), ("cmc", -9.0)),
-    "xccp0": (-6.51, 6.4, 5.8, ("outp", -2.6), ("cmc", -5.8)),
+    "xccp0": (-6.52, 6.4, 5.8, ("outp", -2.6), ("cmc", -5.8)),
 }
 
 
