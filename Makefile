@@ -53,9 +53,9 @@ build/gds/int1.gds: layout/int1.py
 build/lvs/int1.spice: layout/lvs_netlist.py $(INT1_CELLS)
 	python3 layout/lvs_netlist.py cells/int1.spice $@
 
-# Magic's extraction through signoff, with parallel fingers merged: the netlist that every whole-circuit run takes
-build/pex/int1.spice: build/gds/int1.gds build/lvs/int1.spice layout/merge_devices.py
-	signoff extract signoff/int1.toml int1 --to build/extracted
+# Magic's extraction through signoff, with parallel fingers merged: the netlist that every run of int1 takes
+build/pex/int1.spice: build/gds/int1.gds build/lvs/int1.spice layout/merge_devices.py layout/extract.toml
+	signoff extract layout/extract.toml int1 --to build/extracted
 	python3 layout/merge_devices.py build/extracted/int1.spice $@
 
 # the committed picture of the drawn int1

@@ -61,7 +61,9 @@ xqb4 yqb4 qb vdd 0 sg13g2_inv_1
 xwqb qb 0 cparasitic c=20f
 
 * binary search for the trip point, one cycle a step: the threshold is taken in p1, the input
-* reaches the capacitors when p1 falls, and the strobe at 25 ns decides
+* reaches the capacitors when p1 falls, and the strobe at 25 ns decides. Steps of up to 25 ps moved six tt
+* samples by at most 0.05 mV (two steps of the search) against the 10 ps that the print step gave, at 40 %
+* of the time (signoff sim signoff/tacit_mash.toml comp_offset --corner tt --samples 6 --at threshold=0)
 .control
 set num_threads=1
 save q qb
@@ -74,7 +76,7 @@ while step < 12
   let vn = 0.6 - (threshold_value + middle) / 2
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  tran 10p 28n
+  tran 10p 28n 0 25p
   let qend = v(q)[length(time) - 1]
   let qbend = v(qb)[length(time) - 1]
   if qend > supply / 2

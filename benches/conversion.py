@@ -4,7 +4,8 @@
 corner but tt. A DC error is printed for windows of 64 cycles or more; the loop_check bench uses 32, enough to judge
 the loop residual, the decisions and the unit selections. Where a DC error is printed, the real-number model runs at
 the same input with mode A's parameters from this corner's block decks, beside the transient, and model_gap_pct is
-the distance between the two averages of the same window.
+the distance between the two averages of the same window. The block decks are shared with the other runs of the
+same signoff job at this corner (tacit_mash.params.run_deck): whichever run reaches a deck first runs it.
 Each run first finds its operating point from the committed tt point in benches/conversion.nodeset and writes it to
 nodeset.inc in its folder, and the transient starts from there. `make nodeset` makes the committed point anew from a
 tt run.
@@ -230,23 +231,34 @@ def simulate(folder, deck):
 def operating_point(folder, vin, vdd, bias):
     """Every node at the first instant of the transient, written to nodeset.inc for the run proper.
 
-    The operating point diverges from a cold start at ff_hot, and at some inputs at ss_cold and ss_hot, but
-    converges from the committed tt point. A circuit far from the committed one (a planted fault that shorts
-    U1 to vcm in p2 stopped there with a step too small) is tried once more from a cold start with gmin
-    stepping, which converged for that fault at tt in about a minute; source stepping and the transient
-    fallback alone failed there once int1's amplifier had 30 fingers.
+    Up to three attempts, each only if the one before failed:
+    1. from the committed tt point with ngspice's own sparse solver, from which the circuit as it is converges at
+       every corner, where a cold start diverges at ff_hot and at some inputs at ss_cold and ss_hot;
+    2. from the committed point with KLU: with the planted fault int2_samples_in_p2 (U1 to vcm in p2) at tt,
+       attempt 1 and attempt 3 stop with a step too small, and this one converges in about 7 s of CPU;
+    3. from a cold start, with gmin stepping before source stepping.
     """
-    write_deck(folder, "operating_point.sp", vin, vdd, bias, 0, scaled_nodeset(vdd), OPERATING_POINT)
-    try:
-        simulate(folder, "operating_point.sp")
-    except SimulationError as error:
-        print(f"note: no operating point from the committed one ({error}); trying again from a cold start")
-        cold = "* cold start: no nodeset, and gmin stepping before source stepping\n.option gminsteps=10"
-        write_deck(folder, "operating_point_cold.sp", vin, vdd, bias, 0, cold, OPERATING_POINT)
+    committed = scaled_nodeset(vdd)
+    attempts = [
+        ("operating_point.sp", "the committed point", committed),
+        ("operating_point_klu.sp", "the committed point with KLU",
+         committed + "\n* second attempt: the committed point with the KLU solver\n.option klu"),
+        ("operating_point_cold.sp", "a cold start",
+         "* cold start: no nodeset, and gmin stepping before source stepping\n.option gminsteps=10"),
+    ]
+    errors = []
+    for deck, origin, nodeset in attempts:
+        if errors:
+            print(f"note: no operating point from {errors[-1]}; trying again from {origin}")
+        (folder / "operating_point.raw").unlink(missing_ok=True)
+        write_deck(folder, deck, vin, vdd, bias, 0, nodeset, OPERATING_POINT)
         try:
-            simulate(folder, "operating_point_cold.sp")
-        except SimulationError as again:
-            fail(f"operating point, from the committed point and from a cold start: {again}")
+            simulate(folder, deck)
+            break
+        except SimulationError as error:
+            errors.append(f"{origin} ({error})")
+    else:
+        fail("operating point, from " + ", from ".join(errors))
     try:
         start = measure.read_raw(folder / "operating_point.raw")
     except (measure.MeasureError, OSError) as error:

@@ -1,8 +1,11 @@
 """Parameters of the real-number model from block simulations at one corner, for signoff's model_params bench."""
 
+import fcntl
+import hashlib
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -280,7 +283,80 @@ def prepare_deck(name, values, netlist_cells, header, netlist):
     return "\n".join(out)
 
 
-def run_deck(folder, name, text):
+def deck_key(text):
+    """A hash of all that a deck's result rests on: its text with each included file's content in place of its path,
+    comment lines left out, and each single .param line that neither the deck nor any included file reads left
+    out (such as the conversion run's input level in its header). ParameterError if an included file can't be
+    read."""
+    included = {}
+    for path in re.findall(r'(?im)^\s*\.include\s+"([^"]+)"\s*$', text):
+        try:
+            included[path] = Path(path).read_text()
+        except OSError as error:
+            raise ParameterError(f"a deck's included file can't be read: {error}") from None
+    everything = "\n".join(line for content in (text, *included.values()) for line in content.split("\n")
+                           if not line.lstrip().startswith("*"))
+
+    def kept(content):
+        lines = []
+        for line in content.split("\n"):
+            if line.lstrip().startswith("*"):
+                continue
+            single = re.fullmatch(r"\s*\.param\s+(\w+)\s*=\s*\S+\s*", line, re.I)
+            if single and len(re.findall(rf"(?i)(?<![\w.]){re.escape(single[1])}(?!\w)", everything)) < 2:
+                continue
+            lines.append(line)
+        return "\n".join(lines)
+
+    digest = hashlib.sha256()
+    for line in text.split("\n"):
+        path = re.fullmatch(r'(?i)\s*\.include\s+"([^"]+)"\s*', line)
+        digest.update((kept(included[path[1]]) if path else line).encode() + b"\n")
+    return digest.hexdigest()
+
+
+def shared_decks():
+    """The folder where the runs of one signoff job share the results of identical block decks, or None when this
+    run is not in a job's spec folder (a deck run by hand). signoff empties the job's folder at every run, so a
+    result there was made in the same run."""
+    run = Path(os.environ.get("SIGNOFF_DIR", "")).resolve()
+    if len(run.parents) < 3 or run.parents[1].name != "spec":
+        return None
+    return run.parents[2] / "shared_decks"
+
+
+def run_deck(folder, name, text, shared=None):
+    """ngspice's output of one deck, written and run in the folder; ParameterError on any failure. With a shared
+    folder, a deck whose key (deck_key) another run of the job has already run takes that run's output and raw
+    files instead of running again; one run at a time holds each key, so the others wait for its result."""
+    if shared is None:
+        return run_alone(folder, name, text)
+    key = deck_key(text)
+    shared.mkdir(parents=True, exist_ok=True)
+    raws = re.findall(r"(?im)^\s*write\s+(\S+\.raw)\s*$", text)
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = shared / key
+        if not (done / "output.log").is_file():
+            output = run_alone(folder, name, text)
+            partial = shared / f"{key}.partial"
+            shutil.rmtree(partial, ignore_errors=True)
+            partial.mkdir()
+            for raw in raws:
+                shutil.copy(folder / raw, partial / raw)
+            (partial / "output.log").write_text(output)
+            shutil.rmtree(done, ignore_errors=True)
+            partial.rename(done)
+            return output
+    (folder / name).write_text(text)
+    output = (done / "output.log").read_text()
+    (folder / name.replace(".sp", ".log")).write_text(f"* the output of an identical deck in {done}\n" + output)
+    for raw in raws:
+        shutil.copy(done / raw, folder / raw)
+    return output
+
+
+def run_alone(folder, name, text):
     """ngspice's output of one deck, written and run in the folder; ParameterError on any failure."""
     (folder / name).write_text(text)
     log = folder / name.replace(".sp", ".log")
@@ -457,6 +533,7 @@ def block_parameters(folder, modes=MODE_NAMES):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     cells = read_subcircuits(netlist)
+    shared = shared_decks()
     deck = lambda name, **values: prepare_deck(name, {"vdd": vdd, **values}, set(cells), header, netlist)
     values = {"temp_k": temp + 273.15, "vdd": vdd}
     comments = {}
@@ -473,7 +550,7 @@ def block_parameters(folder, modes=MODE_NAMES):
     comments["cs1_units"] = "units per side: cap_cmim area on each part's plates over the DAC unit's area"
 
     # unit capacitance and thresholds
-    output = run_deck(folder, "params_static.sp", deck("params_static.sp", unit_w=w, unit_l=l))
+    output = run_deck(folder, "params_static.sp", deck("params_static.sp", unit_w=w, unit_l=l), shared)
     values["thr1"], values["thr2"], values["cu_f"] = static_figures(output)
     values["cu_sigma"] = unit_sigma(w, l)
     comments["cu_f"] = f"one {w * 1e6:g} x {l * 1e6:g} um cap_cmim, from the kit's model in ngspice at this corner"
@@ -486,7 +563,7 @@ def block_parameters(folder, modes=MODE_NAMES):
             timing = MODES[mode]
             name = f"params_ota_{stage}{mode}.sp"
             text = deck("params_ota.sp", fingers=setting["fingers"], summing=setting["summing"], mode_b=timing["mode_b"])
-            points, gain, cin = curve_figures(run_deck(folder, name, text), name)
+            points, gain, cin = curve_figures(run_deck(folder, name, text, shared), name)
             values[f"ota{stage}_{mode}_curve"] = points
             values[f"ota{stage}_{mode}_gain_db"] = gain
             input_capacitance.setdefault(stage, cin)
@@ -504,7 +581,7 @@ def block_parameters(folder, modes=MODE_NAMES):
             for multiple in (1, REFERENCE):
                 name = f"params_settle_{stage}{mode}_{multiple}.sp"
                 text = deck(f"params_settle{stage}.sp", period=timing["period"] * multiple, mode_b=timing["mode_b"])
-                steps.append(figures(run_deck(folder, name, text), "step_v", name)[0])
+                steps.append(figures(run_deck(folder, name, text, shared), "step_v", name)[0])
             if abs(steps[1]) < 0.3:
                 raise ParameterError(f"int{stage} mode {mode}: a settled step of {steps[1]:g} V, not about 0.36 V")
             values[f"settle{stage}_{mode}"] = abs(steps[0] - steps[1]) / abs(steps[1])
@@ -519,7 +596,7 @@ def block_parameters(folder, modes=MODE_NAMES):
             text = deck("params_noise.sp", fingers=STAGES[stage]["fingers"], summing=STAGES[stage]["summing"],
                         mode_b=timing["mode_b"], cs_units=counted["cs"], ci_units=counted["ci"],
                         dac_units=counted["dac"], unit_w=w, unit_l=l)
-            run_deck(folder, name, text.replace("write params_noise.raw", f"write {name.replace('.sp', '.raw')}"))
+            run_deck(folder, name, text.replace("write params_noise.raw", f"write {name.replace('.sp', '.raw')}"), shared)
             values[f"noise{stage}_{mode}_v2"] = amplifier_noise(folder / name.replace(".sp", ".raw"))
     comments["noise1_a_v2"] = ("estimate from .noise: output noise of the amplifier and its bias in the integration "
                                "phase, 10 kHz to 100 GHz, switches and kT/C left out")

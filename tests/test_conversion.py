@@ -226,3 +226,62 @@ def test_simulate_fails_on_a_bad_exit(tmp_path, monkeypatch):
     monkeypatch.setattr(conversion, "subprocess", stand_in(0.0, code=1))
     with pytest.raises(conversion.SimulationError, match="exit 1"):
         conversion.simulate(tmp_path, "deck.sp")
+
+
+def attempt_stand_ins(monkeypatch, converges):
+    """write_deck keeps each deck's nodeset text, and simulate converges only for the decks named, where it leaves an
+    operating point of one node, v(n) = 0.5, for read_raw."""
+    decks, tried = {}, []
+
+    def write_deck(folder, name, vin, vdd, bias, cycles, nodeset, analysis):
+        decks[name] = nodeset
+
+    def simulate(folder, deck):
+        tried.append(deck)
+        if deck not in converges:
+            raise conversion.SimulationError(f"ngspice exit 1: ['Error: step too small']; see {deck}")
+        (folder / "operating_point.raw").write_text(deck)
+        return 1.0
+
+    def read_raw(path):
+        assert path.read_text() == tried[-1]  # the raw of the attempt that converged, not one left by another
+        return {"time": np.array([0.0]), "v(n)": np.array([0.5]), "v(xdut.m#dint)": np.array([0.1])}
+
+    monkeypatch.setattr(conversion, "write_deck", write_deck)
+    monkeypatch.setattr(conversion, "simulate", simulate)
+    monkeypatch.setattr(conversion.measure, "read_raw", read_raw)
+    monkeypatch.setattr(conversion, "scaled_nodeset", lambda vdd: ".nodeset v(n)=0.4")
+    return decks, tried
+
+
+def test_operating_point_takes_the_committed_point_first(tmp_path, monkeypatch):
+    decks, tried = attempt_stand_ins(monkeypatch, {"operating_point.sp", "operating_point_klu.sp"})
+    conversion.operating_point(tmp_path, 0.05, VDD, {})
+    assert tried == ["operating_point.sp"] and decks["operating_point.sp"] == ".nodeset v(n)=0.4"
+    assert (tmp_path / "nodeset.inc").read_text().splitlines()[1:] == [".nodeset v(n)=0.5"]
+
+
+def test_operating_point_tries_klu_from_the_committed_point_second(tmp_path, monkeypatch, capsys):
+    decks, tried = attempt_stand_ins(monkeypatch, {"operating_point_klu.sp", "operating_point_cold.sp"})
+    conversion.operating_point(tmp_path, 0.05, VDD, {})
+    assert tried == ["operating_point.sp", "operating_point_klu.sp"]
+    klu = decks["operating_point_klu.sp"].splitlines()
+    assert klu[0] == ".nodeset v(n)=0.4" and klu[-1] == ".option klu"
+    assert "no operating point from the committed point (ngspice exit 1" in capsys.readouterr().out
+
+
+def test_operating_point_tries_a_cold_start_last(tmp_path, monkeypatch):
+    decks, tried = attempt_stand_ins(monkeypatch, {"operating_point_cold.sp"})
+    conversion.operating_point(tmp_path, 0.05, VDD, {})
+    assert tried == ["operating_point.sp", "operating_point_klu.sp", "operating_point_cold.sp"]
+    assert ".nodeset" not in decks["operating_point_cold.sp"] and "gminsteps=10" in decks["operating_point_cold.sp"]
+
+
+def test_operating_point_fails_when_no_attempt_converges(tmp_path, monkeypatch, capsys):
+    decks, tried = attempt_stand_ins(monkeypatch, set())
+    with pytest.raises(SystemExit) as stop:
+        conversion.operating_point(tmp_path, 0.05, VDD, {})
+    assert stop.value.code == 1 and len(tried) == 3 and not (tmp_path / "nodeset.inc").exists()
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert last.startswith("conversion failed: operating point, from the committed point (")
+    assert "from the committed point with KLU (" in last and "from a cold start (" in last

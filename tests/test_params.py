@@ -138,3 +138,155 @@ def test_deck_preparation():
     assert not any(line.startswith((".lib", ".include ../cells")) for line in lines)
     with pytest.raises(params.ParameterError, match="no .param line"):
         params.prepare_deck("params_static.sp", {"fingers": 30}, {"ladder"}, "/h.spice", "/n.spice")
+
+
+# block decks shared by the runs of one signoff job
+
+def shared_deck(tmp_path, folder, header_lines, cells="* cells\n.subckt a x\nr1 x 0 1k\n.ends\n", body="vdd\n"):
+    """A deck as prepare_deck writes it, with its own header and netlist files in the folder."""
+    folder = tmp_path / folder
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text("\n".join(header_lines) + "\n")
+    (folder / "cells.spice").write_text(cells)
+    return (f'params deck\n.include "{folder / "header.spice"}"\n.include "{folder / "cells.spice"}"\n'
+            f".param vdd=1.2\nv1 a 0 {{vdd}}\n{body}write params_noise_1a.raw\n"), folder
+
+
+TT = ["* tt", ".lib /kit/cornerMOSlv.lib mos_tt", ".temp 27", ".param vdd=1.2"]
+
+
+def test_deck_key_ignores_paths_comments_and_unread_params(tmp_path):
+    model, _ = shared_deck(tmp_path, "model", TT)
+    conversion, _ = shared_deck(tmp_path, "conversion", ["* tt vin_dc=0.05", *TT[1:], ".param vin_dc=0.05"])
+    assert params.deck_key(model) == params.deck_key(conversion)
+
+
+@pytest.mark.parametrize("header, cells, body", [
+    (["* ss", ".lib /kit/cornerMOSlv.lib mos_ss", ".temp 27", ".param vdd=1.2"], None, None),
+    (["* tt", ".lib /kit/cornerMOSlv.lib mos_tt", ".temp 85", ".param vdd=1.2"], None, None),
+    (["* tt", ".lib /kit/cornerMOSlv.lib mos_tt", ".temp 27", ".param vdd=1.08"], None, None),
+    (TT + [".param fingers=20"], "* cells\n.subckt a x\nr1 x 0 {fingers*1k}\n.ends\n", None),
+    (TT, "* cells\n.subckt a x\nr1 x 0 2k\n.ends\n", None),
+    (TT, None, "vdd2\n"),
+])
+def test_deck_key_follows_what_the_result_rests_on(tmp_path, header, cells, body):
+    base, _ = shared_deck(tmp_path, "base", TT)
+    other, _ = shared_deck(tmp_path, "other", header, **{key: value for key, value in (("cells", cells), ("body", body)) if value})
+    assert params.deck_key(base) != params.deck_key(other)
+
+
+def test_deck_key_fails_on_a_missing_include(tmp_path):
+    text, folder = shared_deck(tmp_path, "model", TT)
+    (folder / "cells.spice").unlink()
+    with pytest.raises(params.ParameterError, match="can't be read"):
+        params.deck_key(text)
+
+
+def fake_ngspice(monkeypatch, calls, fail_first=False, pause=0.0):
+    import time
+
+    def run_alone(folder, name, text):
+        calls.append(folder)
+        time.sleep(pause)
+        if fail_first and len(calls) == 1:
+            raise params.ParameterError(f"{name}: ngspice exit 1")
+        (folder / name).write_text(text)
+        (folder / "params_noise_1a.raw").write_bytes(b"raw of " + str(folder).encode())
+        output = f"step_v = 0.36\nrun in {folder.name}\n"
+        (folder / name.replace(".sp", ".log")).write_text(output)
+        return output
+
+    monkeypatch.setattr(params, "run_alone", run_alone)
+
+
+def test_an_identical_deck_runs_once(tmp_path, monkeypatch):
+    calls, shared = [], tmp_path / "job" / "shared_decks"
+    fake_ngspice(monkeypatch, calls)
+    first_text, first = shared_deck(tmp_path, "model", TT)
+    second_text, second = shared_deck(tmp_path, "conversion", ["* tt vin_dc=0.23", *TT[1:], ".param vin_dc=0.23"])
+    assert params.run_deck(first, "d.sp", first_text, shared) == "step_v = 0.36\nrun in model\n"
+    assert params.run_deck(second, "d.sp", second_text, shared) == "step_v = 0.36\nrun in model\n"
+    assert calls == [first]
+    assert (second / "params_noise_1a.raw").read_bytes() == b"raw of " + str(first).encode()
+    assert (second / "d.sp").read_text() == second_text
+    log = (second / "d.log").read_text()
+    assert log.startswith("* the output of an identical deck in ") and log.endswith("run in model\n")
+
+
+def test_a_different_deck_runs_again(tmp_path, monkeypatch):
+    calls, shared = [], tmp_path / "shared_decks"
+    fake_ngspice(monkeypatch, calls)
+    tt_text, tt = shared_deck(tmp_path, "tt", TT)
+    ss_text, ss = shared_deck(tmp_path, "ss", ["* ss", ".lib /kit/cornerMOSlv.lib mos_ss", *TT[2:]])
+    params.run_deck(tt, "d.sp", tt_text, shared)
+    assert params.run_deck(ss, "d.sp", ss_text, shared).endswith("run in ss\n")
+    assert calls == [tt, ss]
+
+
+def test_a_failed_deck_is_not_shared(tmp_path, monkeypatch):
+    calls, shared = [], tmp_path / "shared_decks"
+    fake_ngspice(monkeypatch, calls, fail_first=True)
+    first_text, first = shared_deck(tmp_path, "first", TT)
+    second_text, second = shared_deck(tmp_path, "second", TT)
+    with pytest.raises(params.ParameterError, match="exit 1"):
+        params.run_deck(first, "d.sp", first_text, shared)
+    assert params.run_deck(second, "d.sp", second_text, shared).endswith("run in second\n")
+    assert calls == [first, second]
+
+
+def test_a_garbled_entry_runs_again(tmp_path, monkeypatch):
+    calls, shared = [], tmp_path / "shared_decks"
+    fake_ngspice(monkeypatch, calls)
+    text, folder = shared_deck(tmp_path, "first", TT)
+    (shared / params.deck_key(text)).mkdir(parents=True)
+    assert params.run_deck(folder, "d.sp", text, shared).endswith("run in first\n")
+    assert calls == [folder]
+    assert (shared / params.deck_key(text) / "output.log").is_file()
+
+
+def test_runs_side_by_side_wait_for_the_first(tmp_path, monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+
+    calls, shared = [], tmp_path / "shared_decks"
+    fake_ngspice(monkeypatch, calls, pause=0.3)
+    decks = [shared_deck(tmp_path, f"run{n}", TT) for n in range(3)]
+    with ThreadPoolExecutor(3) as pool:
+        outputs = list(pool.map(lambda deck: params.run_deck(deck[1], "d.sp", deck[0], shared), decks))
+    assert len(calls) == 1
+    assert len(set(outputs)) == 1
+
+
+def test_no_deck_is_run_unshared_without_a_folder(tmp_path, monkeypatch):
+    calls = []
+    fake_ngspice(monkeypatch, calls)
+    text, folder = shared_deck(tmp_path, "alone", TT)
+    params.run_deck(folder, "d.sp", text)
+    params.run_deck(folder, "d.sp", text)
+    assert calls == [folder, folder]
+
+
+@pytest.mark.parametrize("run, found", [
+    ("job/spec/model/tt", "job/shared_decks"),
+    ("job/spec/conversion/tt_vin_dc_0.05", "job/shared_decks"),
+    ("job/faults/model/tt", None),
+    ("alone", None),
+])
+def test_shared_folder_of_a_job(tmp_path, monkeypatch, run, found):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / run))
+    assert params.shared_decks() == (tmp_path / found if found else None)
+
+
+def test_no_shared_folder_without_a_run(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert params.shared_decks() is None
+
+
+def test_model_and_conversion_benches_take_the_same_cells():
+    """deck_key reads the whole netlist that signoff writes for a bench, so the model bench shares the conversion
+    runs' block decks only while both benches list the same cells; a cell added to one alone would stop the
+    sharing without any error, and CI would run each deck four times at each corner again."""
+    import tomllib
+
+    config = tomllib.loads((Path(__file__).parents[1] / "signoff" / "tacit_mash.toml").read_text())
+    cells = {bench["name"]: bench.get("cell") for bench in config["bench"]}
+    assert cells["model"] and cells["model"] == cells["conversion"]
