@@ -118,7 +118,15 @@ from the transistors with int1 drawn and extracted and every other block as its 
 from a block's schematic alone. Where a row takes several conditions, the worst is given. The two int1 settling
 rows are from CI 4e37580, with the settled reference at four times the period; CI e950bf1, with it at eight
 times, gave 0.009 / 0.298 / 0.286 / 0.006 % and 0.031 %. Every other figure of CI 4e37580 that this table
-gives was the same to its printed digits.
+gives was the same to its printed digits. The tt figures of the DC error and of the model against transistors
+are from the ``.ci/run`` of commit 03a5524 ("CI 03a5524"), on the layout as it is now, whose xccp0 plates
+stand 0.01 um further apart: the run at -0.28 V gave 0.1408 % and 0.173 % there, against 0.1400 % and 0.172 %
+before, and the worst of int1's 20 mismatch samples gave 0.025 % against 0.026 % (that row is CI 03a5524's).
+Its figures of the README's results table were otherwise the same to their printed digits; the rows here that
+the README does not give were not compared with that run. The comparator offset is from the ``.ci/run`` of
+commit abeb4ff ("CI abeb4ff"), whose offset bench steps at up to 25 ps in place of 10 ps (6.18 mV in CI
+e950bf1); CI abeb4ff gave every other figure of the README's results table as CI 03a5524 did, to its printed
+digits.
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +183,7 @@ gives was the same to its printed digits.
      - A
      - extracted
      - 1 %
-     - 0.140 % (256 cycles)
+     - 0.141 % (256 cycles)
      - 0.053 % (64)
      - 0.092 % (64)
      - 0.165 % (64)
@@ -183,7 +191,7 @@ gives was the same to its printed digits.
      - A
      - model, extracted
      - 0.5 %
-     - 0.172 %
+     - 0.173 %
      - 0.037 %
      - 0.159 %
      - 0.220 %
@@ -215,7 +223,7 @@ gives was the same to its printed digits.
      - A
      - extracted
      - 0.5 %
-     - 0.026 %
+     - 0.025 %
      -
      -
      -
@@ -247,7 +255,7 @@ gives was the same to its printed digits.
      -
      - schematic
      - 10 mV
-     - 6.18 mV
+     - 6.19 mV
      -
      -
      -

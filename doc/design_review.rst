@@ -214,10 +214,31 @@ slower machine (F9). Each is listed with the run that showed it.
      - In part, with no circuit change: the planted circuit faults run from ``signoff/loop.toml`` beside the
        long runs, each conversion run's model beside its transient, and ``int1_settle``'s reference at four
        times the period. The ``.ci/run`` of commit 4e37580 took 5,620 s at 11.3 to 13.8 s per cycle; at
-       20 s it would still need about 1.6 times that. Left: the cost of a cycle follows the instance count,
-       and of the 1,487 MOS, 650 are in the ten comparators (each with its own bootstrapped gate generators,
-       16 MOS, and clock buffers, 10), 364 in the DWA and 158 in the DAC drivers. The conversion bench's
-       time-out is 150 minutes.
+       20 s it would still need about 1.6 times that. The model's block decks now run once at each corner,
+       shared by the model bench and the corner's three conversion runs; ``signoff/int1.toml`` simulates the
+       merged extraction (in CI 03a5524 about 1,180 s a run on Magic's finger instances, about 350 s merged); ``comp_offset``
+       steps at up to 25 ps. The ``.ci/run`` of commit abeb4ff, on a 2.0 GHz Xeon at 20.3 to 23.7 s per
+       cycle, then took 9,968 s, against 10,403 s for commit 03a5524 on the same machine. Its three tt
+       conversion runs alone took 7,200 to 7,300 s of wall time, so the longest run binds as well as the sum.
+       The official CI run of commit a19cd46 ended six corner conversion runs at 24.6 to 26.3 s per cycle,
+       16 to 26 % above the same runs there, and was stopped at the cap. The ``.ci/run`` of commit 902dd91
+       here, whose progress lines match that run's within 1.1 s per cycle, ran the tt runs at 25.7 to 25.8 s
+       per cycle, about 7,000 s of CPU each; they ended 8,140 to 8,230 s after the start, and the whole run
+       took 10,542 s. Tried and not
+       kept, on CI 03a5524's tt conversion deck at 0.05 V cut to 14 cycles and run alone (``ngspice -b``,
+       ``rusage all``): two ngspice threads (266 against 341 s of wall time, 483 against 340 s of CPU) and
+       KLU (313 against 337 s); and reading ``startup`` 1 us after the ramp (``signoff sim
+       signoff/tacit_mash.toml startup --corner ss_cold`` with the deck's finish at ramp + 1u), which gave
+       7.6 mV at ss_cold against CI abeb4ff's 9.9 mV at 2 us, the common mode still moving there, so it
+       would hide part of the row. Looser tolerances on the tt deck at 0.05 V that the ``.ci/run`` of commit
+       df73395 wrote, cut to 12 cycles (five ``ngspice -b`` runs at once, ``rusage all``): ``vntol=1e-5``
+       with ``abstol=1e-9`` took 4 % fewer Newton iterations (14,879 against 15,523), and ``chgtol=1e-13``
+       on top 25 % fewer (11,685), but let U1 part from the default run by 0.1 mV and U2 by 0.6 mV within
+       the 12 cycles; the default run took 27.0 s of CPU per cycle, 18 ms a Newton iteration.
+       Left: the cost of a cycle follows the instance count (matrix load 83 % of the
+       analysis time), and of the 1,487 MOS, 650 are in the ten comparators (each with its own bootstrapped
+       gate generators, 16 MOS, and clock buffers, 10), 364 in the DWA and 158 in the DAC drivers. The
+       conversion bench's time-out is 150 minutes.
      - ``.ci/run`` prints the machine, and every 15 minutes the run folders made and the CPU per cycle.
 
 Review of the first cut

@@ -237,7 +237,14 @@ Planted fault that crashed
    bench tries once more from a cold start when the committed point gives no operating point. The patched
    run then converged in 3.5 minutes and missed ``loop_residual_tt`` with 1.23 (16 decision errors). With
    int1's amplifier at 30 fingers the cold start failed as well (CI run of commit 21a85f2), so the cold start
-   now uses gmin stepping, which converged in about a minute.
+   now uses gmin stepping, which converged in about a minute. In the CI run of commit 44fb2c1, with xccp0
+   moved 0.01 um (the same devices, the wiring within 2.6 aF, Magic's device numbers new), the committed
+   point and the cold start both stopped with a step too small at the first time point, and the fault gave
+   no value. On the saved decks, run by hand at tt: the committed point with KLU converged in 7 s of CPU;
+   with gmin stepping it failed; the cold start converged with gear (125 s) and with rshunt 1e9 (57 s) and
+   failed with KLU. Fix: the bench tries the committed point with KLU second, before the cold start. The
+   patched copy then ran (``signoff sim signoff/loop.toml loop_check --corner tt --at vin_dc=0.05``) and
+   missed ``loop_residual_tt`` with 1.727, with no wrong decision, at 22.6 s of CPU per cycle.
 
 Integrator bench measures
    The first ``int1_settle`` deck measured ``v(u1p,u1n)`` in ``.meas ... find``, which ngspice 45 does not
@@ -385,6 +392,16 @@ Metal1 risers of the single-finger input devices
    ``--no_density`` had not reported. Fix: a single-finger device gets one riser at its centre, and the
    layout is checked with ``signoff run signoff/int1.toml --only drc,lvs`` (seconds).
 
+Metal5 plates of the common-mode capacitors 0.22 um apart
+   The two halves' xccp0, 5.8 um MIM capacitors whose Metal5 plates reach 0.6 um past the MIM, had their
+   plates 0.22 um apart over 7 um across the mirror line at (49.0, 9.3), under the 0.24 um of rule M5.e beside
+   lines wider than 0.39 um. signoff's DRC and the kit's ``run_drc.py`` run by hand (deep and flat) reported
+   nothing: the kit's deck writes M1.e, M1.f, Mn.e and Mn.f as a separation check between a metal layer and
+   its own wide part, which in KLayout 0.30.8 reports no pair. Fix: xccp0 moved 0.01 um away from the mirror
+   line, which leaves 0.24 um on both of its sides, and ``layout/wide_spacing.py`` checks those rules as they
+   are written, in pytest on the drawn int1 and on int1 with the slip planted back. The merged extraction
+   moved by 2.6 aF at most (outn to outp, 6.531 to 6.528 fF).
+
 Extracted settling of int1
    The drawn int1 settled to 0.602 % at ss_cold and 0.904 % at ss_hot (bench ``int1_settle`` on the
    extracted netlist, ``signoff run signoff/int1.toml`` in the CI run of commit 64e5324), against 0.135 %
@@ -447,7 +464,7 @@ CI past its time limit with the model bench
    did. Fix: ``make layout`` merges parallel fingers of Magic's extraction into instances with m
    (``layout/merge_devices.py``), and ``signoff/tacit_mash.toml`` names that netlist as int1's extraction. The
    same ss_hot deck took 139 s of CPU in place of 196 s, and params_settle_1a 57 s in place of 99 s, with the
-   same figures. ``signoff/int1.toml`` still simulates Magic's netlist as it is.
+   same figures. ``signoff/loop.toml`` and ``signoff/int1.toml`` name the same netlist.
 
 The typical corner's conversion runs past their time-out on a slower machine
    A whole ``.ci/run`` on a clean clone of commit df69613, with an empty HOME, took 10,745 s and ended
@@ -475,6 +492,25 @@ CI past its cap at 19.5 to 22 s per cycle
    configuration; each conversion run's model goes beside its transient; and ``int1_settle``'s settled
    reference runs at four times the period instead of eight. None of these changes the circuit, and none
    brings the CPU of the runs within eight cores' 7,200 s on a machine at 20 s per cycle (design review F9).
+
+CI past its cap at 24 to 26 s per cycle
+   The official CI run of commit 03a5524 was stopped at its cap of 7,200 s: its last progress line, at 6,300 s,
+   showed 6 of the 12 conversion runs ended, at 24.2 to 26.3 s of CPU per cycle, where the ``.ci/run`` of the
+   same commit here had ended its 9 corner runs about 6,400 s in, at 19.8 to 22.5 s; the commit before it passed in
+   6,933 s. Cause: as in the note above, the runs need more CPU than eight cores give in 7,200 s on a machine this
+   slow; ngspice's matrix load is 83 % of a whole-circuit run's analysis time (``rusage all`` after ``ngspice
+   -b`` on CI 03a5524's tt deck at 0.05 V cut to 14 cycles).
+   Fix, in part: the model's block decks run once at each corner instead of four times, ``signoff/int1.toml``
+   simulates the merged extraction, and ``comp_offset`` steps at up to 25 ps. The ``.ci/run`` of commit abeb4ff
+   on the 2.0 GHz Xeon took 9,968 s (design review F9).
+
+CI past its cap with a tt run longer than the cap
+   The official CI run of commit a19cd46, with every cut of the note above, was stopped at 7,200 s. Its last
+   progress line, at 6,301 s, showed six conversion runs of the corners other than tt ended, at 24.6 to 26.3 s
+   of CPU per cycle, 16 to 26 % above those of ss_cold and ss_hot in the ``.ci/run`` of commit abeb4ff. Cause:
+   at that speed each tt run takes about 7,000 s of CPU, so with the machine shared it ends past the cap (the
+   ``.ci/run`` of commit 902dd91 in design review F9). No fix yet. Only a cheaper whole-circuit cycle shortens
+   these runs, and its cost follows the instance count, of which the ten comparators hold 650 of 1,487 MOS.
 
 CI's progress loop ended at its first empty search
    The first ``.ci/run`` of commit 6d91cb2 printed no progress line after 15 minutes: the loop ran in a

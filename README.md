@@ -38,18 +38,15 @@ Full scale is the bench reference, refp - refn = 0.6 V about vcm = 0.6 V, a 1.2 
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit e950bf1 with an empty HOME ("CI e950bf1"),
-read from `build/signoff/tacit_mash/spec/values.csv` and the runs' logs, unless a row names another run. int1
-is simulated as drawn and extracted in every run that includes it; every other block is its schematic in
-transistors, and the model takes its parameters from block simulations at the same corner. Only a `signoff
-run` whose last line is `SIGNOFF PASS` is signed off. In that run `signoff/tacit_mash.toml` ended `SIGNOFF
-OPEN` (44 of 46 spec items met, the two others in `signoff/pending`), and all four planted faults were
-caught. `signoff/int1.toml` ended `SIGNOFF FAIL` there, because its planted layout fault's build also asked
-for the merged extraction, which refuses a layout that LVS refuses; with the build cut to the GDS and the LVS
-netlist, `signoff run signoff/int1.toml` then ended `SIGNOFF PASS` on its own (fault caught, DRC and LVS clean,
-`settle_int1_drawn` met at every corner). The whole `.ci/run` of commit 4e37580 ("CI 4e37580", below) ended
-`SIGNOFF PASS` for `signoff/int1.toml` and `signoff/loop.toml` and `SIGNOFF OPEN` for `signoff/tacit_mash.toml`
-(41 of 43 spec items met, the two others in `signoff/pending`), with every planted fault caught.
+Every figure below is from `.ci/run` on a clean clone of commit abeb4ff with an empty HOME ("CI abeb4ff"),
+read from `build/signoff/tacit_mash/spec/values.csv` and the runs' logs, unless a row names another run. The
+`.ci/run` of commit 902dd91 ("CI 902dd91"), with the circuit, benches and rows of abeb4ff, gave every figure
+of the results table and of the conversion table below again to its printed digits; the CPU and wall times
+are CI 902dd91's. int1 is simulated as drawn and extracted in every run that includes it; every other block
+is its schematic in transistors, and the model takes its parameters from block simulations at the same corner. Only a `signoff
+run` whose last line is `SIGNOFF PASS` is signed off. In both runs `signoff/int1.toml` and `signoff/loop.toml`
+ended `SIGNOFF PASS`, and `signoff/tacit_mash.toml` ended `SIGNOFF OPEN` (41 of 43 spec items met, the two
+others in `signoff/pending`); every planted fault was caught.
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
@@ -57,23 +54,23 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 | SNDR, model, mode A, -6 dBFS, 1.25 MHz (`sndr_a`) | 48 dB | 57.1 dB | 58.2 dB | 57.1 dB | 56.5 dB |
 | SNDR, model, mode B, -6 dBFS, 312.5 kHz (`sndr_b`) | 60 dB | 66.2 dB | 67.1 dB | 66.3 dB | 65.2 dB |
 | SNDR loss, model, 2 % coefficient errors (`coef_loss_a`) | 3 dB | | 1.15 dB | 0.85 dB | |
-| model against transistors, DC averages (`model_agree`) | 0.5 % | 0.172 % | 0.037 % | 0.159 % | 0.220 % |
+| model against transistors, DC averages (`model_agree`) | 0.5 % | 0.173 % | 0.037 % | 0.159 % | 0.220 % |
 | wrong comparator decisions (`decisions`, `decisions_corners`) | 0 | 0 | 0 | 0 | 0 |
-| DC error, sinc2 average (`dc_tt` 256 cycles, `dc_corners` 64) | 1 % | 0.1400 % | 0.0529 % | 0.0920 % | 0.1652 % |
+| DC error, sinc2 average (`dc_tt` 256 cycles, `dc_corners` 64) | 1 % | 0.1408 % | 0.0529 % | 0.0920 % | 0.1652 % |
 | power, mode A (`power_a`) | 2 mW | 1.86 mW | | | |
 | loop residual (`loop_residual_corners`) | 0.5 | 0.079 | 0.104 | 0.075 | 0.067 |
 | output common mode before the strobe (`common_mode_strobe`) | 20 mV | 12.4 mV | 10.1 mV | 5.2 mV | 12.8 mV |
-| output common mode at the end of p1 (`common_mode_p1`) | 20 mV | 5.3 mV | 1.7 mV | 5.9 mV | 13.5 mV |
+| output common mode at the end of p1 (`common_mode_p1`) | 20 mV | 5.4 mV | 1.7 mV | 5.9 mV | 13.5 mV |
 | largest output excursion from vcm (`output_swing`) | 250 mV | 201.9 mV | 197.1 mV | 198.1 mV | 193.2 mV |
 | output common mode 2 us after the supply ramp (`startup`) | 20 mV | 12.7 mV | 9.9 mV | 5.2 mV | 13.1 mV |
 | stage-one trip points against nominal (`threshold_accuracy`) | 10 mV | 8.6 mV | 7.5 mV | 5.9 mV | 4.3 mV |
-| comparator offset sigma, 40 samples (`comp_offset`) | 10 mV | 6.18 mV (stretch 5 mV missed) | | | |
+| comparator offset sigma, 40 samples (`comp_offset`) | 10 mV | 6.19 mV (stretch 5 mV missed) | | | |
 | comparator delay (`comp_delay`) | 2 ns | 0.95 ns | 1.45 ns | 1.63 ns | 0.77 ns |
 | OTA gain over +-0.2 V, both amplifiers (`ota_gain_swing_corners`) | 50 dB | 54.4 dB | 56.6 dB | 51.2 dB | 51.5 dB |
 | OTA headroom, Vds - Vdsat (`ota_headroom`) | 50 mV | 30.3 mV | 1.1 mV | -24.5 mV | 15.0 mV |
 | OTA phase margin, differential / common mode (`ota_pm`, `ota_cm_pm`) | 60 / 45 deg | 63.2 / 81.7 | 62.1 / 79.8 | 63.1 / 84.9 | 64.5 / 84.0 |
-| int1 settling, extracted (`settle_int1`, CI 4e37580) | 0.5 % | 0.008 % | 0.297 % | 0.285 % | 0.003 % |
-| int1 settling, extracted, 20 mismatch samples (`settle_int1_mismatch`, CI 4e37580) | 0.5 % | 0.026 % | | | |
+| int1 settling, extracted (`settle_int1`) | 0.5 % | 0.008 % | 0.297 % | 0.285 % | 0.003 % |
+| int1 settling, extracted, 20 mismatch samples (`settle_int1_mismatch`) | 0.5 % | 0.025 % | | | |
 | gate oxide of the bootstrapped switches (`switch_oxide`) | 1.32 V | 1.308 V | 1.246 V | 1.203 V | 1.404 V |
 | non-overlap gaps (`clk_gap`, `clk_gap_b`) | 0.3 ns | 0.60 ns | 1.00 ns | 1.00 ns | 0.41 ns |
 | combiner testbench failures, 10,251 words (`combiner_bench`) | 0 | 0 | | | |
@@ -89,37 +86,36 @@ error at tt and -0.28 V went from 0.0180 % to 0.1400 %, `common_mode_strobe` at 
 
 The conversion bench at every corner (16 settling cycles, then 256 measured at tt and 64 elsewhere):
 
-| corner | input | DC error | model gap | loop residual | CM before strobe | CM end of p1 | excursion | CPU per cycle |
+| corner | input | DC error | model gap | loop residual | CM before strobe | CM end of p1 | excursion | CPU per cycle (CI 902dd91) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -0.28 V | 0.1400 % | 0.172 % | 0.079 | 11.7 mV | 5.3 mV | 197.6 mV | 12.07 s |
-| tt | 0.05 V | 0.0148 % | 0.008 % | 0.047 | 12.2 mV | 4.2 mV | 165.6 mV | 12.16 s |
-| tt | 0.23 V | 0.0571 % | 0.084 % | 0.060 | 12.4 mV | 4.8 mV | 201.9 mV | 12.18 s |
-| ss_cold | -0.28 V | 0.0179 % | 0.012 % | 0.104 | 9.9 mV | 1.7 mV | 197.1 mV | 12.16 s |
-| ss_cold | 0.05 V | 0.0529 % | 0.037 % | 0.069 | 10.1 mV | 0.9 mV | 134.8 mV | 11.67 s |
-| ss_cold | 0.23 V | 0.0505 % | 0.012 % | 0.062 | 10.0 mV | 0.8 mV | 175.6 mV | 11.56 s |
-| ss_hot | -0.28 V | 0.0920 % | 0.159 % | 0.075 | 4.7 mV | 5.9 mV | 198.1 mV | 10.78 s |
-| ss_hot | 0.05 V | 0.0285 % | 0.012 % | 0.068 | 5.2 mV | 4.6 mV | 133.3 mV | 11.19 s |
-| ss_hot | 0.23 V | 0.0016 % | 0.037 % | 0.059 | 4.7 mV | 5.0 mV | 172.3 mV | 10.44 s |
-| ff_hot | -0.28 V | 0.1652 % | 0.220 % | 0.067 | 12.8 mV | 13.5 mV | 187.3 mV | 11.61 s |
-| ff_hot | 0.05 V | 0.0163 % | 0.000 % | 0.043 | 12.5 mV | 13.4 mV | 140.9 mV | 11.58 s |
-| ff_hot | 0.23 V | 0.0838 % | 0.122 % | 0.055 | 12.7 mV | 13.5 mV | 193.2 mV | 11.50 s |
+| tt | -0.28 V | 0.1408 % | 0.173 % | 0.079 | 11.7 mV | 5.4 mV | 197.6 mV | 25.72 s |
+| tt | 0.05 V | 0.0148 % | 0.008 % | 0.047 | 12.2 mV | 4.2 mV | 165.6 mV | 25.80 s |
+| tt | 0.23 V | 0.0571 % | 0.084 % | 0.059 | 12.4 mV | 4.8 mV | 201.9 mV | 25.82 s |
+| ss_cold | -0.28 V | 0.0179 % | 0.012 % | 0.104 | 9.9 mV | 1.7 mV | 197.1 mV | 25.79 s |
+| ss_cold | 0.05 V | 0.0529 % | 0.037 % | 0.069 | 10.1 mV | 0.9 mV | 134.8 mV | 26.32 s |
+| ss_cold | 0.23 V | 0.0505 % | 0.012 % | 0.062 | 10.0 mV | 0.8 mV | 175.6 mV | 26.04 s |
+| ss_hot | -0.28 V | 0.0920 % | 0.159 % | 0.075 | 4.7 mV | 5.9 mV | 198.1 mV | 24.70 s |
+| ss_hot | 0.05 V | 0.0285 % | 0.012 % | 0.068 | 5.2 mV | 4.6 mV | 133.3 mV | 24.69 s |
+| ss_hot | 0.23 V | 0.0016 % | 0.037 % | 0.059 | 4.7 mV | 5.0 mV | 172.3 mV | 23.61 s |
+| ff_hot | -0.28 V | 0.1652 % | 0.220 % | 0.067 | 12.8 mV | 13.5 mV | 187.3 mV | 25.96 s |
+| ff_hot | 0.05 V | 0.0163 % | 0.000 % | 0.043 | 12.5 mV | 13.4 mV | 140.9 mV | 25.35 s |
+| ff_hot | 0.23 V | 0.0838 % | 0.122 % | 0.055 | 12.7 mV | 13.5 mV | 193.2 mV | 25.71 s |
 
 Every run made zero wrong decisions, selection errors and word mismatches. The model gap is `model_gap_pct`:
 the real-number model at the same input with mode A's parameters from that corner's block decks, averaged
-over the same window (about 210 s of CPU a run). CPU per cycle is `cpu_s_per_cycle`, with eight runs sharing
-the machine's eight cores and one ngspice thread per run. That CI run took 6,458 s of wall time, against an
-aim of 30 minutes and a cap of 120; the spec check took 5,329 s and the four planted faults 742 s. Since then
-`make signoff` runs every configuration at once. A whole `.ci/run` of commit c465fb3, on a slower machine with
-eight cores of a 2.0 GHz Xeon (23.1 to 26.0 s of CPU per cycle), took 13,469 s of wall time, over CI's cap of
-7,200 s (design review F9). Since then the planted circuit faults run from `signoff/loop.toml` beside the long
-runs, each conversion run's model runs beside its transient, and `int1_settle`'s settled reference runs at four
-times the period instead of eight. CI 4e37580, on eight cores of an AMD EPYC, took 5,620 s of wall time
-(`tacit_mash.toml`'s spec check 5,597 s and its planted combiner fault 3 s; `loop.toml`'s spec 1,142 s and
-faults 1,161 s; `int1.toml`'s spec 709 s). It gave every DC error and model gap of the table above to its
-printed digits, at a CPU per cycle (inputs -0.28 / 0.05 / 0.23 V) of 12.64 / 12.57 / 12.50 s at tt, 13.79 /
-12.91 / 12.50 s at ss_cold, 11.88 / 11.88 / 11.34 s at ss_hot and 12.95 / 12.97 / 12.73 s at ff_hot, with 196
-to 295 s of CPU for the model beside each run. On a machine at 20 s per cycle the runs still need more CPU
-than eight cores give in 7,200 s.
+over the same window. The block decks run once at each corner, in whichever run of the model bench and the
+corner's three conversion runs reaches each first, and the others take its output (`tacit_mash.params.run_deck`).
+CPU per cycle is `cpu_s_per_cycle`, with eight runs sharing the machine's eight cores and one ngspice thread per
+run. CI 902dd91 ran on eight cores of a 2.0 GHz Xeon and took 10,542 s of wall time, against an aim of 30
+minutes and a cap of 120 (`tacit_mash.toml`'s spec check 10,455 s and its planted fault 4 s; `loop.toml`'s spec
+1,729 s and faults 2,221 s; `int1.toml`'s spec 590 s and fault 17 s; see Known issues). CI abeb4ff, on a machine
+of the same name at 20.3 to 23.7 s of CPU per cycle, took 9,968 s, and on eight cores of an AMD EPYC the
+`.ci/run` of commit 4e37580 took 5,620 s, at 11.3 to 13.8 s. The other whole-circuit runs of CI 902dd91, all at
+tt but `startup`: `loop.toml`'s `loop_check` (48 cycles) 26.55 s of CPU per cycle, and its reruns with the
+planted faults comparator_taps 28.68 s, dwa_stuck_pointer 28.08 s and int2_samples_in_p2 29.31 s (its
+committed operating point failed and the second attempt, with KLU, converged); `startup` (88 cycles, a deck
+that prints no CPU time) 2,121 / 2,008 / 1,970 / 2,109 s of wall time at tt / ss_cold / ss_hot / ff_hot,
+about 22 to 24 s per cycle with the machine shared.
 
 The comparators take their thresholds through a switched-capacitor front end: each side's capacitor
 holds its tap from p1 and the integrator output from the end of p1 until the strobe, with its top plate
@@ -141,8 +137,10 @@ dummy-A22-B22-A1-B1-B22-A22-dummy row (centroids 0.05 finger apart) and every ot
 about the centre line (`draw_ota`). A channel of Metal3 tracks joins their pads, with wide spaces below
 the outputs, the summing nodes and tp. The output's row tracks in the array run on Metal3 and the other
 bottom-plate tracks on Metal2, under columns 8.2 um apart, so that the outputs keep 7.5 fF to the sampling
-bottom plates. It is clean in the kit's KLayout DRC and in LVS (Magic and netgen through
-`signoff run signoff/int1.toml`), against `cells/int1.spice` less its wire-load estimates. The planted
+bottom plates. It passes signoff's DRC (the kit's KLayout deck) and LVS (Magic and netgen) in
+`signoff run signoff/int1.toml`, against `cells/int1.spice` less its wire-load estimates, and it has no marker
+in the project's check of the spaces beside wide metal lines (`layout/wide_spacing.py`, run by pytest), which
+stands in for rules the kit's deck does not report (Known issues). The planted
 layout fault `dac_top_plate_on_summing_node` taps DAC unit 0's top plate from the summing-node track, and
 LVS refuses it.
 
@@ -169,9 +167,32 @@ netlist as it is, gave 0.008 / 0.298 / 0.285 / 0.004 % in the same run. With 20 
 int1's amplifier, as int2 still has, the drawn int1 settled to 0.90 % at ss_hot; the steps that led to 30
 are in `doc/failures.rst` ("Extracted settling of int1"). Magic's extraction holds every finger as an instance of its own, 644 MOS
 instances against 47 lines of the schematic. `make layout` merges parallel fingers into instances with m
-(`layout/merge_devices.py`, 770 instances into 122), and every run of `signoff/tacit_mash.toml` simulates
-that netlist, which signoff matches against the schematic; `signoff/int1.toml` simulates Magic's netlist as
-it is. `cells/int1.spice` carries no wire-load estimates since the extraction holds the real ones.
+(`layout/merge_devices.py`, 770 instances into 122), and every run of int1 in `signoff/tacit_mash.toml`,
+`signoff/loop.toml` and `signoff/int1.toml` simulates that netlist, which signoff matches against the schematic
+and whose capacitance it holds against Magic's. Magic's netlist itself comes from `layout/extract.toml`, a
+configuration that names no extracted netlist, since `signoff extract` returns the named one where a
+configuration has it. `cells/int1.spice` carries no wire-load estimates since the extraction holds the real ones.
+
+## Known issues
+
+- signoff's DRC reports no marker of the kit's rules M1.e, M1.f, M2.e to M5.e and M2.f to M5.f (the space
+  beside a metal line wider than 0.3 or 0.39 um, and beside one wider than 10 um). The kit's KLayout deck
+  writes them as a separation check between a metal layer and its own wide part, and in KLayout 0.30.8 that
+  form reports no pair even for two lone 7 um Metal5 plates 0.22 um apart (a two-box cell through the deck's
+  own lines, `klayout -b`). `layout/wide_spacing.py` checks these rules as they are written, with the kit's
+  values, and `tests/test_wide_spacing.py` runs it on the drawn int1 (no marker), on cells of known answer
+  and on int1 with a planted slip of its xccp0 plates. The deck's other checks of a layer against a part of
+  itself (TM2.bR, M1.i and Mn.i beside 45-degree lines, the PWell-block rules) were not examined; int1 draws
+  no TopMetal2.
+- A whole `.ci/run` needs more than CI's cap of 7,200 s on eight cores of a 2.0 GHz Xeon, and two limits bind.
+  Each tt conversion run needs 272 cycles. In the `.ci/run` of commit 902dd91 (10,542 s in all) they took
+  25.7 to 25.8 s of CPU per cycle, about 7,000 s each, and ended 8,140 to 8,230 s after the start, with the
+  machine shared. The runs together also need about 2,080 whole-circuit cycles (tt 3 x 272, the other corners
+  9 x 80, `startup` 4 x 88, `loop.toml` 4 x 48) and about 30,000 s of block benches and the model bench
+  (summed run times in CI 902dd91), against the 57,600 core-seconds that eight cores give in 7,200 s. The
+  official CI run of commit a19cd46 was stopped at the cap; its progress lines match those of commit 902dd91
+  within 1.1 s per cycle. The faster runs of earlier commits are given under Results. Both limits follow the
+  cost of a whole-circuit cycle, which follows the instance count (design review F9).
 
 ## Running it
 
@@ -182,7 +203,9 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGN
 failing item is listed in `signoff/pending`.
 
 Main job, the whole modulator converting a DC input at the typical corner for 16 settling and 256
-measured cycles (sets up the test venv first; about 30 minutes of one core on a quiet machine):
+measured cycles (sets up the test venv first; one core for about an hour at the 11 to 14 s of CPU per cycle of
+an AMD EPYC in CI 4e37580, and for about two at the 24 s per cycle of a 2.0 GHz Xeon running 14 cycles alone,
+`ngspice -b` on CI 03a5524's tt deck at 0.05 V cut to 350 ns):
 
     make sim VIN=0.05
 
@@ -208,6 +231,6 @@ the results are kept in `doc/corners.rst`.
 | flow | the combiner's configuration and constraints for the stock OpenROAD flow |
 | tacit_mash | measurement code of the benches, the model's runner and the parameter benches' code |
 | tests | pytest tests of the measurement code, and planted faults in `tests/faults` |
-| layout | the klayout.db script that draws int1, the LVS netlist generator, the merge of the extraction's parallel fingers and the picture script |
+| layout | the klayout.db script that draws int1, the LVS netlist generator, the configuration that `make layout` hands to `signoff extract` for Magic's netlist, the merge of its parallel fingers, the check of the spaces beside wide metal lines and the picture script |
 | signoff | the locked limits, the project's three configurations (`tacit_mash.toml`, the whole modulator; `loop.toml`, its short run at tt and the planted circuit faults that rerun it; `int1.toml`, the drawn int1) and the pending list |
 | doc | datasheet and its plot script, design review, design failures, crossed corners |
