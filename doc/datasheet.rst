@@ -112,21 +112,12 @@ Performance
 -----------
 
 Every figure below is from the whole ``signoff run signoff/tacit_mash.toml`` of ``.ci/run`` on a clean clone of
-commit e950bf1 ("CI e950bf1"), read from ``build/signoff/tacit_mash/spec/values.csv``. The source column says
-whether a figure comes from the real-number model (with parameters from block simulations at the same corner),
-from the transistors with int1 drawn and extracted and every other block as its schematic ("extracted"), or
-from a block's schematic alone. Where a row takes several conditions, the worst is given. The two int1 settling
-rows are from CI 4e37580, with the settled reference at four times the period; CI e950bf1, with it at eight
-times, gave 0.009 / 0.298 / 0.286 / 0.006 % and 0.031 %. Every other figure of CI 4e37580 that this table
-gives was the same to its printed digits. The tt figures of the DC error and of the model against transistors
-are from the ``.ci/run`` of commit 03a5524 ("CI 03a5524"), on the layout as it is now, whose xccp0 plates
-stand 0.01 um further apart: the run at -0.28 V gave 0.1408 % and 0.173 % there, against 0.1400 % and 0.172 %
-before, and the worst of int1's 20 mismatch samples gave 0.025 % against 0.026 % (that row is CI 03a5524's).
-Its figures of the README's results table were otherwise the same to their printed digits; the rows here that
-the README does not give were not compared with that run. The comparator offset is from the ``.ci/run`` of
-commit abeb4ff ("CI abeb4ff"), whose offset bench steps at up to 25 ps in place of 10 ps (6.18 mV in CI
-e950bf1); CI abeb4ff gave every other figure of the README's results table as CI 03a5524 did, to its printed
-digits.
+commit ce47454 ("CI ce47454"), on eight cores of an AMD EPYC, read from ``build/signoff/tacit_mash/spec/values.csv``,
+and from the conversion runs' logs for the power at ss_cold, ss_hot and ff_hot and the model runs' logs for the
+SNDR over mismatch seeds. The source column says whether a figure comes from the real-number model (with
+parameters from block simulations at the same corner), from the transistors with int1 drawn and extracted and
+every other block as its schematic ("extracted"), or from a block's schematic alone. Where a row takes several
+conditions, the worst is given.
 
 .. list-table::
    :header-rows: 1

@@ -234,7 +234,10 @@ slower machine (F9). Each is listed with the run that showed it.
        df73395 wrote, cut to 12 cycles (five ``ngspice -b`` runs at once, ``rusage all``): ``vntol=1e-5``
        with ``abstol=1e-9`` took 4 % fewer Newton iterations (14,879 against 15,523), and ``chgtol=1e-13``
        on top 25 % fewer (11,685), but let U1 part from the default run by 0.1 mV and U2 by 0.6 mV within
-       the 12 cycles; the default run took 27.0 s of CPU per cycle, 18 ms a Newton iteration.
+       the 12 cycles; the default run took 27.0 s of CPU per cycle, 18 ms a Newton iteration. The
+       ``.ci/run`` of commit ce47454, with the circuit, benches and rows of 902dd91, took 5,364 s on eight
+       cores of an AMD EPYC at 13.0 to 14.0 s per cycle. The commits named here that are not in the history
+       are listed at the head of ``doc/failures.rst``.
        Left: the cost of a cycle follows the instance count (matrix load 83 % of the
        analysis time), and of the 1,487 MOS, 650 are in the ten comparators (each with its own bootstrapped
        gate generators, 16 MOS, and clock buffers, 10), 364 in the DWA and 158 in the DAC drivers. The

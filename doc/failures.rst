@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix. Figures name the bench and
-corner that showed them.
+corner that showed them. Six commits named here and in design review F9 are not in the project's history;
+they held the changes that 6fc603f and 751f448 hold: 44fb2c1 those of 6fc603f, 03a5524 those and the
+operating point's attempt with KLU, and abeb4ff, a19cd46, df73395 and 902dd91 all of 751f448, with the
+circuit, benches and rows of ce47454.
 
 Modulator
 ---------

@@ -38,13 +38,11 @@ Full scale is the bench reference, refp - refn = 0.6 V about vcm = 0.6 V, a 1.2 
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit abeb4ff with an empty HOME ("CI abeb4ff"),
-read from `build/signoff/tacit_mash/spec/values.csv` and the runs' logs, unless a row names another run. The
-`.ci/run` of commit 902dd91 ("CI 902dd91"), with the circuit, benches and rows of abeb4ff, gave every figure
-of the results table and of the conversion table below again to its printed digits; the CPU and wall times
-are CI 902dd91's. int1 is simulated as drawn and extracted in every run that includes it; every other block
+Every figure below is from `.ci/run` on a clean clone of commit ce47454 with an empty HOME ("CI ce47454"),
+on eight cores of an AMD EPYC, read from `build/signoff/tacit_mash/spec/values.csv` and the runs' logs, unless
+a row names another run. int1 is simulated as drawn and extracted in every run that includes it; every other block
 is its schematic in transistors, and the model takes its parameters from block simulations at the same corner. Only a `signoff
-run` whose last line is `SIGNOFF PASS` is signed off. In both runs `signoff/int1.toml` and `signoff/loop.toml`
+run` whose last line is `SIGNOFF PASS` is signed off. In that run `signoff/int1.toml` and `signoff/loop.toml`
 ended `SIGNOFF PASS`, and `signoff/tacit_mash.toml` ended `SIGNOFF OPEN` (41 of 43 spec items met, the two
 others in `signoff/pending`); every planted fault was caught.
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
@@ -86,36 +84,35 @@ error at tt and -0.28 V went from 0.0180 % to 0.1400 %, `common_mode_strobe` at 
 
 The conversion bench at every corner (16 settling cycles, then 256 measured at tt and 64 elsewhere):
 
-| corner | input | DC error | model gap | loop residual | CM before strobe | CM end of p1 | excursion | CPU per cycle (CI 902dd91) |
+| corner | input | DC error | model gap | loop residual | CM before strobe | CM end of p1 | excursion | CPU per cycle |
 |---|---|---|---|---|---|---|---|---|
-| tt | -0.28 V | 0.1408 % | 0.173 % | 0.079 | 11.7 mV | 5.4 mV | 197.6 mV | 25.72 s |
-| tt | 0.05 V | 0.0148 % | 0.008 % | 0.047 | 12.2 mV | 4.2 mV | 165.6 mV | 25.80 s |
-| tt | 0.23 V | 0.0571 % | 0.084 % | 0.059 | 12.4 mV | 4.8 mV | 201.9 mV | 25.82 s |
-| ss_cold | -0.28 V | 0.0179 % | 0.012 % | 0.104 | 9.9 mV | 1.7 mV | 197.1 mV | 25.79 s |
-| ss_cold | 0.05 V | 0.0529 % | 0.037 % | 0.069 | 10.1 mV | 0.9 mV | 134.8 mV | 26.32 s |
-| ss_cold | 0.23 V | 0.0505 % | 0.012 % | 0.062 | 10.0 mV | 0.8 mV | 175.6 mV | 26.04 s |
-| ss_hot | -0.28 V | 0.0920 % | 0.159 % | 0.075 | 4.7 mV | 5.9 mV | 198.1 mV | 24.70 s |
-| ss_hot | 0.05 V | 0.0285 % | 0.012 % | 0.068 | 5.2 mV | 4.6 mV | 133.3 mV | 24.69 s |
-| ss_hot | 0.23 V | 0.0016 % | 0.037 % | 0.059 | 4.7 mV | 5.0 mV | 172.3 mV | 23.61 s |
-| ff_hot | -0.28 V | 0.1652 % | 0.220 % | 0.067 | 12.8 mV | 13.5 mV | 187.3 mV | 25.96 s |
-| ff_hot | 0.05 V | 0.0163 % | 0.000 % | 0.043 | 12.5 mV | 13.4 mV | 140.9 mV | 25.35 s |
-| ff_hot | 0.23 V | 0.0838 % | 0.122 % | 0.055 | 12.7 mV | 13.5 mV | 193.2 mV | 25.71 s |
+| tt | -0.28 V | 0.1408 % | 0.173 % | 0.079 | 11.7 mV | 5.4 mV | 197.6 mV | 13.41 s |
+| tt | 0.05 V | 0.0148 % | 0.008 % | 0.047 | 12.2 mV | 4.2 mV | 165.6 mV | 13.52 s |
+| tt | 0.23 V | 0.0571 % | 0.084 % | 0.059 | 12.4 mV | 4.8 mV | 201.9 mV | 13.55 s |
+| ss_cold | -0.28 V | 0.0179 % | 0.012 % | 0.104 | 9.9 mV | 1.7 mV | 197.1 mV | 13.33 s |
+| ss_cold | 0.05 V | 0.0529 % | 0.037 % | 0.069 | 10.1 mV | 0.9 mV | 134.8 mV | 13.86 s |
+| ss_cold | 0.23 V | 0.0505 % | 0.012 % | 0.062 | 10.0 mV | 0.8 mV | 175.6 mV | 13.97 s |
+| ss_hot | -0.28 V | 0.0920 % | 0.159 % | 0.075 | 4.7 mV | 5.9 mV | 198.1 mV | 13.29 s |
+| ss_hot | 0.05 V | 0.0285 % | 0.012 % | 0.068 | 5.2 mV | 4.6 mV | 133.3 mV | 13.53 s |
+| ss_hot | 0.23 V | 0.0016 % | 0.037 % | 0.059 | 4.7 mV | 5.0 mV | 172.3 mV | 12.97 s |
+| ff_hot | -0.28 V | 0.1652 % | 0.220 % | 0.067 | 12.8 mV | 13.5 mV | 187.3 mV | 13.61 s |
+| ff_hot | 0.05 V | 0.0163 % | 0.000 % | 0.043 | 12.5 mV | 13.4 mV | 140.9 mV | 13.58 s |
+| ff_hot | 0.23 V | 0.0838 % | 0.122 % | 0.055 | 12.7 mV | 13.5 mV | 193.2 mV | 13.57 s |
 
 Every run made zero wrong decisions, selection errors and word mismatches. The model gap is `model_gap_pct`:
 the real-number model at the same input with mode A's parameters from that corner's block decks, averaged
 over the same window. The block decks run once at each corner, in whichever run of the model bench and the
 corner's three conversion runs reaches each first, and the others take its output (`tacit_mash.params.run_deck`).
 CPU per cycle is `cpu_s_per_cycle`, with eight runs sharing the machine's eight cores and one ngspice thread per
-run. CI 902dd91 ran on eight cores of a 2.0 GHz Xeon and took 10,542 s of wall time, against an aim of 30
-minutes and a cap of 120 (`tacit_mash.toml`'s spec check 10,455 s and its planted fault 4 s; `loop.toml`'s spec
-1,729 s and faults 2,221 s; `int1.toml`'s spec 590 s and fault 17 s; see Known issues). CI abeb4ff, on a machine
-of the same name at 20.3 to 23.7 s of CPU per cycle, took 9,968 s, and on eight cores of an AMD EPYC the
-`.ci/run` of commit 4e37580 took 5,620 s, at 11.3 to 13.8 s. The other whole-circuit runs of CI 902dd91, all at
-tt but `startup`: `loop.toml`'s `loop_check` (48 cycles) 26.55 s of CPU per cycle, and its reruns with the
-planted faults comparator_taps 28.68 s, dwa_stuck_pointer 28.08 s and int2_samples_in_p2 29.31 s (its
-committed operating point failed and the second attempt, with KLU, converged); `startup` (88 cycles, a deck
-that prints no CPU time) 2,121 / 2,008 / 1,970 / 2,109 s of wall time at tt / ss_cold / ss_hot / ff_hot,
-about 22 to 24 s per cycle with the machine shared.
+run. CI ce47454 took 5,364 s of wall time, against an aim of 30 minutes and a cap of 120 (`tacit_mash.toml`'s
+spec check 5,318 s and its planted fault 2 s; `loop.toml`'s spec 891 s and faults 1,125 s; `int1.toml`'s spec
+334 s and fault 11 s); its tt conversion runs ended 4,230 to 4,274 s after the start. On a 2.0 GHz Xeon the same
+runs take longer than the cap (Known issues). The other whole-circuit runs of CI ce47454, all at tt but
+`startup`: `loop.toml`'s `loop_check` (48 cycles) 13.78 s of CPU per cycle, and its reruns with the planted
+faults comparator_taps 15.40 s, dwa_stuck_pointer 15.74 s and int2_samples_in_p2 15.56 s (its committed
+operating point failed and the second attempt, with KLU, converged); `startup` (88 cycles, a deck that prints
+no CPU time) 1,189 / 1,143 / 1,049 / 1,171 s of wall time at tt / ss_cold / ss_hot / ff_hot, about 12 to 13.5 s
+per cycle with the machine shared.
 
 The comparators take their thresholds through a switched-capacitor front end: each side's capacitor
 holds its tap from p1 and the integrator output from the end of p1 until the strobe, with its top plate
@@ -146,13 +143,13 @@ LVS refuses it.
 
 | figure | value | run |
 |---|---|---|
-| size | 191.8 x 234.1 um, 44,902 um2 | `make layout`, `signoff run signoff/int1.toml` (CI 21a85f2, e8a1d57) |
+| size | 191.8 x 234.1 um, 44,902 um2 | `make layout`, `signoff run signoff/int1.toml` (CI ce47454) |
 | extracted wiring capacitance | 2,328 fF | pex of the same run |
-| summing node xp, output outp, bottom plate bp | 165.4 fF (72.6 fF of it to tp), 148.2 fF, 62.9 fF | `signoff extract signoff/int1.toml int1` on the layout of commit cc8ad29, per net |
+| summing node xp, output outp, bottom plate bp | 165.2 fF (72.6 fF of it to tp), 148.2 fF, 62.9 fF | the capacitors on each net in `build/extracted/int1.spice` (`make layout`, CI ce47454) |
 
 Settling error of int1 at the end of integration, mode A (bench `int1_settle`, two steps, the larger shown):
 
-| corner | schematic (CI 21a85f2) | extracted (CI 4e37580) | limit |
+| corner | schematic (CI 21a85f2) | extracted (CI ce47454) | limit |
 |---|---|---|---|
 | tt | 0.005 % | 0.008 % | 0.5 % |
 | ss_cold | 0.039 % | 0.297 % | 0.5 % |
@@ -161,9 +158,9 @@ Settling error of int1 at the end of integration, mode A (bench `int1_settle`, t
 
 The schematic column is row `settle_int1` of `signoff/tacit_mash.toml` in CI 21a85f2, before int1 had its
 layout key there, with the settled reference then at eight times the period. The extracted column is the same
-row in CI 4e37580, on the merged extraction, with the reference at four times the period (at eight times, in
-CI e950bf1: 0.009 / 0.298 / 0.286 / 0.006 %); row `settle_int1_drawn` of `signoff/int1.toml`, on Magic's
-netlist as it is, gave 0.008 / 0.298 / 0.285 / 0.004 % in the same run. With 20 current-source fingers in
+row in CI ce47454, on the merged extraction, with the reference at four times the period (at eight times, in
+CI e950bf1: 0.009 / 0.298 / 0.286 / 0.006 %); row `settle_int1_drawn` of `signoff/int1.toml`, on the same
+netlist, gave the same four figures in that run. With 20 current-source fingers in
 int1's amplifier, as int2 still has, the drawn int1 settled to 0.90 % at ss_hot; the steps that led to 30
 are in `doc/failures.rst` ("Extracted settling of int1"). Magic's extraction holds every finger as an instance of its own, 644 MOS
 instances against 47 lines of the schematic. `make layout` merges parallel fingers into instances with m
@@ -184,15 +181,15 @@ configuration has it. `cells/int1.spice` carries no wire-load estimates since th
   and on int1 with a planted slip of its xccp0 plates. The deck's other checks of a layer against a part of
   itself (TM2.bR, M1.i and Mn.i beside 45-degree lines, the PWell-block rules) were not examined; int1 draws
   no TopMetal2.
-- A whole `.ci/run` needs more than CI's cap of 7,200 s on eight cores of a 2.0 GHz Xeon, and two limits bind.
-  Each tt conversion run needs 272 cycles. In the `.ci/run` of commit 902dd91 (10,542 s in all) they took
-  25.7 to 25.8 s of CPU per cycle, about 7,000 s each, and ended 8,140 to 8,230 s after the start, with the
-  machine shared. The runs together also need about 2,080 whole-circuit cycles (tt 3 x 272, the other corners
-  9 x 80, `startup` 4 x 88, `loop.toml` 4 x 48) and about 30,000 s of block benches and the model bench
-  (summed run times in CI 902dd91), against the 57,600 core-seconds that eight cores give in 7,200 s. The
-  official CI run of commit a19cd46 was stopped at the cap; its progress lines match those of commit 902dd91
-  within 1.1 s per cycle. The faster runs of earlier commits are given under Results. Both limits follow the
-  cost of a whole-circuit cycle, which follows the instance count (design review F9).
+- A whole `.ci/run` needs more than CI's cap of 7,200 s on eight cores of a 2.0 GHz Xeon, and two limits bind
+  there. Each tt conversion run needs 272 cycles. In a `.ci/run` there of the circuit, benches and rows of CI
+  ce47454 (10,542 s in all) they took 25.7 to 25.8 s of CPU per cycle, about 7,000 s each, and ended 8,140 to
+  8,230 s after the start, with the machine shared. The runs together also need about 2,080 whole-circuit
+  cycles (tt 3 x 272, the other corners 9 x 80, `startup` 4 x 88, `loop.toml` 4 x 48) and about 30,000 s of
+  block benches and the model bench (summed run times in that run), against the 57,600 core-seconds that
+  eight cores give in 7,200 s. Both limits follow the cost of a whole-circuit cycle, which follows the
+  instance count (design review F9). On the AMD EPYC of CI ce47454, at 13.0 to 14.0 s per cycle, the whole
+  run took 5,364 s.
 
 ## Running it
 
@@ -203,9 +200,9 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGN
 failing item is listed in `signoff/pending`.
 
 Main job, the whole modulator converting a DC input at the typical corner for 16 settling and 256
-measured cycles (sets up the test venv first; one core for about an hour at the 11 to 14 s of CPU per cycle of
-an AMD EPYC in CI 4e37580, and for about two at the 24 s per cycle of a 2.0 GHz Xeon running 14 cycles alone,
-`ngspice -b` on CI 03a5524's tt deck at 0.05 V cut to 350 ns):
+measured cycles (sets up the test venv first; one core for about an hour at the 13 to 14 s of CPU per cycle of
+an AMD EPYC in CI ce47454, and for about two at the 24 s per cycle of a 2.0 GHz Xeon running 14 cycles alone,
+design review F9):
 
     make sim VIN=0.05
 
