@@ -188,8 +188,9 @@ configuration has it. `cells/int1.spice` carries no wire-load estimates since th
   cycles (tt 3 x 272, the other corners 9 x 80, `startup` 4 x 88, `loop.toml` 4 x 48) and about 30,000 s of
   block benches and the model bench (summed run times in that run), against the 57,600 core-seconds that
   eight cores give in 7,200 s. Both limits follow the cost of a whole-circuit cycle, which follows the
-  instance count (design review F9). On the AMD EPYC of CI ce47454, at 13.0 to 14.0 s per cycle, the whole
-  run took 5,364 s.
+  instance count (design review F9). An official CI run of the same work, at 19.6 to 23.3 s per cycle, was
+  stopped at the cap too, with no tt run ended by 6,301 s (`doc/failures.rst`). On the AMD EPYC of CI
+  ce47454, at 13.0 to 14.0 s per cycle, the whole run took 5,364 s.
 
 ## Running it
 
