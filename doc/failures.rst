@@ -514,11 +514,11 @@ CI past its cap with a tt run longer than the cap
    at that speed each tt run takes about 7,000 s of CPU, so with the machine shared it ends past the cap (the
    ``.ci/run`` of commit 902dd91 in design review F9). No fix yet. Only a cheaper whole-circuit cycle shortens
    these runs, and its cost follows the instance count, of which the ten comparators hold 650 of 1,487 MOS.
-   A second official CI run of the same work was stopped at the cap as well, at a lower speed: its progress
+   A second official CI run of the same work, on a faster machine, was stopped at the cap as well: its progress
    lines showed the nine runs of the other corners ended by 6,301 s at 19.6 to 23.3 s of CPU per cycle, and no
    tt run. There a tt run needs about 5,300 to 6,300 s of CPU, which leaves no room under the cap for the
-   sharing of the cores with the other runs. The ``.ci/run`` of commit ce47454 on an AMD EPYC, at 13.0 to 14.0 s, ended its tt
-   runs 4,274 s after the start and passed in 5,364 s.
+   sharing of the cores with the other runs. The ``.ci/run`` of commit ce47454 on an AMD EPYC, at 13.0 to
+   14.0 s, ended its tt runs 4,274 s after the start and passed in 5,364 s.
 
 CI's progress loop ended at its first empty search
    The first ``.ci/run`` of commit 6d91cb2 printed no progress line after 15 minutes: the loop ran in a
